@@ -7,6 +7,8 @@
 .param tl=4.62u t0=0.1u tr=0.2n
 .param tshs=40n tshs_open=1.04u trst=1.08u trst_end=1.58u tshr=1.62u tshr_open=2.62u tnext=0.2u
 .param iphoto=1.8n texpose=5.5u thold=20u
+* Every photodiode starts below its reset level, so an unmeasured reset at the run's own corner sets it.
+.param dark_start={vdd-0.6}
 .param tphoto={t0+trst_end+0.1u} t1={tphoto+texpose+0.2u}
 .param tstart={t1+tshr_open+0.1u} tstop={tstart+thold}
 .csparam droop_start={tstart}
@@ -47,7 +49,7 @@ xdut col shs shr low low low low low low low low low low low ibias_n ibias_p ref
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
-.ic v(pd)=1.3
+.ic v(pd)={dark_start}
 .tran 1n {tstop+20n}
 
 * At reltol=1e-4 the trapezoidal steps leave up to 0.15 mV of false charge on a hold when the next stage

@@ -3,8 +3,9 @@
 .include $ROOT/spice/readout_core.spice
 .include $ROOT/benches/include/column_bench.sp
 
-* dark level, the soft-reset level at tt; the estimate hardly depends on it
-.param dark={vdd-0.46}
+* Every photodiode starts below its reset level, and the dark level is taken from a replica pixel after
+* one unmeasured reset at the run's own corner.
+.param dark_start={vdd-0.6}
 
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd}
@@ -24,10 +25,18 @@ xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 * dark pixel
 * The photodiode is held through a noiseless 10 meg. Far larger values let the photodiode's dark-current
 * shot noise, which is no read noise, into the band (about 240 uV at ff_hot through 1 G).
-vdark dark 0 {dark} ac 1
+vdark dark 0 {dark_start} ac 1
 rdark dark pd 10meg noisy=0
 xpix pd rst sel col vdd 0 pixel3t
 xdiode pd 0 photodiode
+
+* replica pixel, reset once
+vreplica_reset replica_reset_in 0 pwl(0 0 0.1u 0 0.1002u {vdd} 0.6u {vdd} 0.6002u 0)
+xbreplica_reset replica_reset_in 0 0 vdd_dig vdd_dig replica_reset sky130_fd_sc_hd__buf_2
+xreplica replica_diode replica_reset sel replica_col vdd 0 pixel3t
+xreplica_diode replica_diode 0 photodiode
+ireplica_load replica_col 0 5u
+.ic v(replica_diode)={dark_start}
 
 * column
 ibias_n vdd ibias_n 1u
@@ -38,6 +47,12 @@ vref_lo ref_lo 0 0.5
 
 .control
 set num_threads=1
+
+* dark level 1 us after the replica's reset
+tran 1n 1.6u
+meas tran dark_v find v(replica_diode) at=1.6u > /dev/null
+alter vdark dc = dark_v
+print dark_v
 
 * estimate from .noise: tracking noise where the next stage samples the follower, taken by two
 * uncorrelated samples; the follower's wideband noise on out_sig is filtered by that 1 pF sample

@@ -7,6 +7,8 @@
 .param t0=0.1u tr=0.2n
 .param tshs=40n tshs_open=1.04u trst=1.08u trst_end=1.58u tshr=1.62u tshr_open=2.62u
 .param t1={t0+tshr_open} tread={t1+tshr_open+100n}
+* Every photodiode starts below its reset level, so an unmeasured reset at the run's own corner sets it.
+.param dark_start={vdd-0.6}
 .csparam offset_read={tread}
 
 vdd vdd 0 {vdd}
@@ -39,7 +41,7 @@ xdut col shs shr low low low low low low low low low low low ibias_n ibias_p ref
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
-.ic v(pd)=1.3
+.ic v(pd)={dark_start}
 .tran 1n {tread+20n}
 
 .control

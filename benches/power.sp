@@ -9,6 +9,8 @@
 .param tl=4.62u t0=1.48u tr=0.2n
 .param tshr_open=2.62u
 .param tstop={t0+2*tl} tpower_down=5u
+* Every photodiode starts below its reset level, so an unmeasured reset at the run's own corner sets it.
+.param dark_start={vdd-0.6}
 .csparam line1_start={t0+tl}
 .csparam line1_end={t0+2*tl}
 .csparam powerdown_start={t0+2*tl+tpower_down-3u}
@@ -65,7 +67,7 @@ xdiode0 pd0 0 photodiode
 xdut col shs shr pd load_pd test_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 column_bench
 
-.ic v(pd0)=1.3
+.ic v(pd0)={dark_start}
 .tran 1n {tstop+tpower_down}
 
 .control

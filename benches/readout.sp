@@ -8,7 +8,15 @@
 .param tl=4.62u t0=1.48u tr=0.2n
 .param tshs_open=1.04u trst_end=1.58u tshr_open=2.62u tref=6u
 .param tm0={t0+3*tl} tm1={t0+4*tl} tm2={t0+5*tl}
-.param iphoto=1.8n
+.csparam t0={t0}
+.csparam tl={tl}
+.csparam tshs_open={tshs_open}
+.csparam next_read={t0+5*tl+tshr_open+1.5u}
+
+* Every photodiode starts below its reset level, so the first-pass reset at the run's own corner sets it.
+* Row 1 is full scale: its photodiode swings 300 to 350 mV below its reset level, past the 250 mV signal
+* range, so the column reaches the lowest level of its range.
+.param dark_start={vdd-0.6} iphoto=1.8n
 
 vdd vdd 0 {vdd}
 vdd_dig vdd_dig 0 {vdd}
@@ -127,7 +135,8 @@ xnext0 hout_rst0 next next_b vdd 0 next_stage
 xnext1 hout_rst1 next next_b vdd 0 next_stage
 xnext2 hout_rst2 next next_b vdd 0 next_stage
 
-.ic v(pd0)=1.3 v(pd1)=1.3 v(pd2)=1.3 v(rpd0)=1.3 v(rpd1)=1.3 v(rpd2)=1.3
+.ic v(pd0)={dark_start} v(pd1)={dark_start} v(pd2)={dark_start}
++ v(rpd0)={dark_start} v(rpd1)={dark_start} v(rpd2)={dark_start}
 .tran 1n {t0+6*tl}
 
 .control
@@ -146,11 +155,25 @@ wrdata readout.dat v(shs) v(shr) v(next) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs
 + v(pd0) v(pd1) v(pd2) v(rpd0) v(rpd1) v(rpd2) v(col)
 
 * next stage against the follower output at the end of its last sample
-meas tran next_signal_v find v(xdut.xnext_signal.held) at=28.7u
-meas tran out_signal_v find v(out_sig) at=28.7u
-meas tran next_reset_v find v(xdut.xnext_reset.held) at=28.7u
-meas tran out_reset_v find v(out_rst) at=28.7u
+meas tran next_signal_v find v(xdut.xnext_signal.held) at=$&next_read
+meas tran out_signal_v find v(out_sig) at=$&next_read
+meas tran next_reset_v find v(xdut.xnext_reset.held) at=$&next_read
+meas tran out_reset_v find v(out_rst) at=$&next_read
 let next_stage_error_mv = 1e3*max(abs(next_signal_v-out_signal_v), abs(next_reset_v-out_reset_v))
 print next_stage_error_mv
+
+* lowest column level at the measured signal samples, lines 3 to 5
+let opening = t0 + 3*tl + tshs_open
+meas tran col_min_v find v(col) at=$&opening > /dev/null
+let line = 4
+while line < 6
+  let opening = t0 + line*tl + tshs_open
+  meas tran col_v find v(col) at=$&opening > /dev/null
+  if col_v < col_min_v
+    let col_min_v = col_v
+  end
+  let line = line + 1
+end
+print col_min_v
 .endc
 .end

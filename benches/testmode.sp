@@ -37,7 +37,7 @@ aseq [d_clk d_rst_n d_run d_test_mode d_reference_run]
 xbpd d_pd pd vdd_dig 0 phase_buffer
 xbload_pd d_load_pd load_pd vdd_dig 0 phase_buffer
 xbsel0 d_sel0 sel0 vdd_dig 0 phase_buffer
-xbrst0 d_rst0 rst0 vdd_dig 0 phase_buffer
+xbrst0 d_rst0 line_rst0 vdd_dig 0 phase_buffer
 xbshs d_shs shs vdd_dig 0 phase_buffer
 xbshr d_shr shr vdd_dig 0 phase_buffer
 xbtest_en d_test_en test_en vdd_dig 0 phase_buffer
@@ -52,9 +52,17 @@ xbtap7 d_tap7 tap7 vdd_dig 0 phase_buffer
 xbrpd d_rpd rpd vdd_dig 0 phase_buffer
 xbrload_pd d_rload_pd rload_pd vdd_dig 0 phase_buffer
 xbrsel0 d_rsel0 rsel0 vdd_dig 0 phase_buffer
-xbrrst0 d_rrst0 rrst0 vdd_dig 0 phase_buffer
+xbrrst0 d_rrst0 line_rrst0 vdd_dig 0 phase_buffer
 xbrshs d_rshs rshs vdd_dig 0 phase_buffer
 xbrshr d_rshr rshr vdd_dig 0 phase_buffer
+
+* first reset of both row 0 pixels, together and unmeasured, before run
+* Every photodiode starts below its reset level, so this reset at the run's own corner sets it.
+.param dark_start={vdd-0.6}
+vfirst_reset first_reset_in 0 pwl(0 0 0.1u 0 {0.1u+tr} {vdd} 0.4u {vdd} {0.4u+tr} 0)
+xbfirst_reset first_reset_in 0 0 vdd_dig vdd_dig first_reset sky130_fd_sc_hd__buf_2
+xorrst0 line_rst0 first_reset 0 0 vdd_dig vdd_dig rst0 sky130_fd_sc_hd__or2_1
+xorrrst0 line_rrst0 first_reset 0 0 vdd_dig vdd_dig rrst0 sky130_fd_sc_hd__or2_1
 
 * next stage samples through the middle of every test line's hold, after the read
 vnext next_in 0 pulse(0 {vdd} {t0+tshr_open+0.2u} {tr} {tr} 1.6u {tl} 8)
@@ -80,7 +88,7 @@ ibias_rp ribias_p 0 4u
 xref rcol rshs rshr rpd rload_pd low low low low low low low low low
 + ribias_n ribias_p ref_hi ref_lo rout_sig rout_rst next next_b vdd 0 column_bench
 
-.ic v(pd0)=1.3 v(rpd0)=1.3 v(xreferences.diode)=1.3
+.ic v(pd0)={dark_start} v(rpd0)={dark_start} v(xreferences.diode)={dark_start}
 .tran 1n {tnormal+tshr_open+0.2u}
 
 .control

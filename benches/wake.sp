@@ -38,21 +38,30 @@ aseq [d_clk d_rst_n d_run_2us d_run_1us d_run_reference]
 xbpd_2us d_pd_2us pd_2us vdd_dig 0 phase_buffer
 xbload_pd_2us d_load_pd_2us load_pd_2us vdd_dig 0 phase_buffer
 xbsel_2us d_sel_2us sel_2us vdd_dig 0 phase_buffer
-xbrst_2us d_rst_2us rst_2us vdd_dig 0 phase_buffer
+xbrst_2us d_rst_2us line_rst_2us vdd_dig 0 phase_buffer
 xbshs_2us d_shs_2us shs_2us vdd_dig 0 phase_buffer
 xbshr_2us d_shr_2us shr_2us vdd_dig 0 phase_buffer
 xbpd_1us d_pd_1us pd_1us vdd_dig 0 phase_buffer
 xbload_pd_1us d_load_pd_1us load_pd_1us vdd_dig 0 phase_buffer
 xbsel_1us d_sel_1us sel_1us vdd_dig 0 phase_buffer
-xbrst_1us d_rst_1us rst_1us vdd_dig 0 phase_buffer
+xbrst_1us d_rst_1us line_rst_1us vdd_dig 0 phase_buffer
 xbshs_1us d_shs_1us shs_1us vdd_dig 0 phase_buffer
 xbshr_1us d_shr_1us shr_1us vdd_dig 0 phase_buffer
 xbpd_reference d_pd_reference pd_reference vdd_dig 0 phase_buffer
 xbload_pd_reference d_load_pd_reference load_pd_reference vdd_dig 0 phase_buffer
 xbsel_reference d_sel_reference sel_reference vdd_dig 0 phase_buffer
-xbrst_reference d_rst_reference rst_reference vdd_dig 0 phase_buffer
+xbrst_reference d_rst_reference line_rst_reference vdd_dig 0 phase_buffer
 xbshs_reference d_shs_reference shs_reference vdd_dig 0 phase_buffer
 xbshr_reference d_shr_reference shr_reference vdd_dig 0 phase_buffer
+
+* first reset of the three pixels, together and unmeasured, in power-down
+* Every photodiode starts below its reset level, so this reset at the run's own corner sets it.
+.param dark_start={vdd-0.6}
+vfirst_reset first_reset_in 0 pwl(0 0 0.1u 0 {0.1u+tr} {vdd} 0.6u {vdd} {0.6u+tr} 0)
+xbfirst_reset first_reset_in 0 0 vdd_dig vdd_dig first_reset sky130_fd_sc_hd__buf_2
+xorrst_2us line_rst_2us first_reset 0 0 vdd_dig vdd_dig rst_2us sky130_fd_sc_hd__or2_1
+xorrst_1us line_rst_1us first_reset 0 0 vdd_dig vdd_dig rst_1us sky130_fd_sc_hd__or2_1
+xorrst_reference line_rst_reference first_reset 0 0 vdd_dig vdd_dig rst_reference sky130_fd_sc_hd__or2_1
 
 * next stage open through the first line
 xbnext low 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
@@ -86,7 +95,7 @@ xcolumn_1us col_1us shs_1us shr_1us pd_1us load_pd_1us low low low low low low l
 xcolumn_reference col_reference shs_reference shr_reference pd_reference load_pd_reference low low low low low low low low low
 + ibias_n_reference ibias_p_reference ref_hi ref_lo out_sig_reference out_rst_reference next next_b vdd 0 column_bench
 
-.ic v(diode_2us)=1.3 v(diode_1us)=1.3 v(diode_reference)=1.3
+.ic v(diode_2us)={dark_start} v(diode_1us)={dark_start} v(diode_reference)={dark_start}
 .tran 1n {opening-tshs_open+tshr_open+0.2u}
 
 .control

@@ -21,9 +21,6 @@ xbias_off ibias_p pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 a
 * estimated wire loads, removed once the core is drawn
 cwire_hold_s hold_s vss 8f
 cwire_hold_r hold_r vss 8f
-cwire_out_sig out_sig vss 15f
-cwire_out_rst out_rst vss 15f
 cwire_col col vss 20f
-cwire_bias ibias_p vss 10f
 
 .ends

@@ -1,0 +1,33 @@
+* core_acquire: the readout core alone, each hold against its settled reference
+.include $ROOT/build/xschem/pixel3t.spice
+.include $ROOT/build/xschem/column_load.spice
+.include $ROOT/build/xschem/sample_hold.spice
+.include $ROOT/build/xschem/pmos_follower.spice
+.include $ROOT/spice/readout_core.spice
+.include $ROOT/benches/include/column_bench.sp
+
+* the core driven by the column's own parts: pixels, load and array, with the next stage as its load
+.subckt acquire_column col shs shr ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd vss
+xload col ibias_n vss vdd vss column_load
+xarray col vss array_stub
+xcore col shs shr ibias_p vss out_sig out_rst vdd vss readout_core
+xnext_signal out_sig next next_b vdd vss next_stage
+xnext_reset out_rst next next_b vdd vss next_stage
+.ends
+
+.include $ROOT/benches/include/acquire_lines.sp
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(shs) v(shr) v(next) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold_a) v(hold_b)
++ v(xdut.xcore.hold_s) v(xdut.xcore.hold_r) v(xref0.xcore.hold_s) v(xref1.xcore.hold_s) v(xref2.xcore.hold_s)
++ v(xhold_a.hold_r) v(xhold_b.hold_r) v(pd0) v(pd1) v(rpd0) v(rpd1) v(rpd2)
+run
+wrdata core_acquire.dat v(shs) v(shr) v(next) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold_a) v(hold_b)
++ v(xdut.xcore.hold_s) v(xdut.xcore.hold_r) v(xref0.xcore.hold_s) v(xref1.xcore.hold_s) v(xref2.xcore.hold_s)
++ v(xhold_a.hold_r) v(xhold_b.hold_r) v(pd0) v(pd1) v(rpd0) v(rpd1) v(rpd2)
+.endc
+.end
