@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the column was reviewed before design work began, and a second set of cases was raised
-against the plan later. Every case below was worked through against the specification's limits, the
+The plan of the column was reviewed before design work began, a second set of cases was raised
+against the plan later, and a third against the first whole circuit. Every case below was worked through against the specification's limits, the
 plan was changed where the case held, and the last column names the test or run that covers it in
 this project. Bench names refer to the decks under ``benches/`` run by ``signoff/zebcolumn.toml``.
 
@@ -134,3 +134,56 @@ Second review
      - makes acquisition_error and droop unproven
      - A configuration of kind analog for readout_core comes with its layout.
      - Not built yet. The layout, its configuration and the extracted rows are on the pending list.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1
+     - Every bench but ``inl`` started its photodiodes at 1.3 V, which the soft reset cannot reach at
+       1.62 V since the reset device only pulls up. At ss_cold ``acquire`` put the dark column at
+       0.555 V where a pixel set by its own reset gives 0.42 V.
+     - hides the ss_cold operating point
+     - Every photodiode starts at vdd - 0.6 V, below its reset level at every corner, and an
+       unmeasured reset at the run's own corner sets it: a first-pass line in ``acquire``,
+       ``readout``, ``droop``, ``offset`` and ``power``, a first reset through kit or2 gates in
+       ``wake`` and ``testmode``, and a reset replica pixel that sets the ``noise`` dark level. The
+       bright row of ``acquire`` and ``readout`` swings 300 to 350 mV below its reset level, past the
+       signal range, so the column reaches the bottom of its range, and each hold steps from it to a
+       dark pixel and back.
+     - ``acquire`` and ``readout`` print ``col_min_v``; the crossings at 1.62 V. A pixel driven far
+       past the range is the open item ``over_range_pixel`` (see the note on the over-range pixel).
+   * - LR-2
+     - The soft reset leaves a bright pixel 0.17 V below a dark one after one reset at ss_cold,
+       which the next frame reads as image lag, and no row judges it.
+     - datasheet
+     - A short lag bench measures it at each corner, and the datasheet states it as the pixel's.
+     - Not built yet. The lag bench comes with the datasheet, both on the pending list.
+   * - LR-3
+     - Consecutive row selects, and tap k against tap 7 in test mode, change on the same clock edge.
+     - breaks the non-overlap of phases
+     - One clock of all-off between consecutive selects and between taps, inside the 40 ns gaps.
+     - Not built yet. The change comes with the self-checking sequencer bench, which checks every pair
+       of phases for overlap and is on the pending list.
+   * - LR-4
+     - test_levels and column_load ran without estimated wire loads on the tap lines, the string and
+       the mirror gate.
+     - minor
+     - The slice carries estimated wire loads on every tap line, test_en, ref_hi and ref_lo (the
+       string's ends), the load's mirror gate (20 fF), ibias_p and both outputs. The string's inner
+       nodes and the tap mux are inside the test_levels cell and carry none.
+     - ``wake`` and ``testmode``.
+   * - LR-5
+     - The offset sigma of 2.01 mV is half the limit, and the share of each device pair is not
+       known.
+     - minor
+     - LR5_FIX
+     - LR5_COVER
