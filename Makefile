@@ -2,6 +2,9 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 YOSYS ?= yosys
 SIGNOFF ?= signoff
+MAGIC ?= magic
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 
 CELLS := pixel3t column_load sample_hold pmos_follower test_levels
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -17,7 +20,7 @@ VVPS := $(SEQUENCERS:%=build/sequencer/%.vvp)
 WRAPPERS := testmode wake
 WRAPPER_VVPS := $(WRAPPERS:%=build/sequencer/%.vvp)
 
-.PHONY: all netlists sequencer synth test signoff column check clean
+.PHONY: all netlists lvs-schematic layout layout-png sequencer synth test signoff column check clean
 
 all: netlists sequencer
 
@@ -25,6 +28,26 @@ netlists: $(NETLISTS)
 
 $(NETLISTS) &: $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym) xschem/netlist.sh
 	bash xschem/netlist.sh build/xschem
+
+# readout_core: schematic for LVS, layout from its script, picture for the datasheet
+lvs-schematic: build/lvs/readout_core.spice
+
+build/lvs/readout_core.spice: build/xschem/sample_hold.spice build/xschem/pmos_follower.spice spice/readout_core.spice
+	@mkdir -p $(dir $@)
+	cat $^ > $@
+
+layout: build/layout/readout_core.gds
+
+build/layout/readout_core.gds: layout/readout_core.tcl
+	@mkdir -p $(dir $@)
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/readout_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep '^readout_core:' build/layout/magic.log
+
+layout-png: doc/readout_core_layout.png
+
+doc/readout_core_layout.png: build/layout/readout_core.gds layout/readout_core_png.py
+	$(KLAYOUT) -zz -r layout/readout_core_png.py -rd gds=$< -rd png=$@
 
 sequencer: $(VVPS) $(WRAPPER_VVPS)
 
@@ -45,7 +68,7 @@ test:
 column: all
 	$(SIGNOFF) sim signoff/zebcolumn.toml readout --corner tt
 
-signoff: all
+signoff: all lvs-schematic layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \

@@ -18,12 +18,4 @@ xpd_inverter_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2
 xpd_inverter_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbias_off ibias_p pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads, removed once the core is drawn
-cwire_hold_s hold_s vss 8f
-cwire_hold_r hold_r vss 8f
-cwire_out_sig out_sig vss 15f
-cwire_out_rst out_rst vss 15f
-cwire_col col vss 20f
-cwire_bias ibias_p vss 10f
-
 .ends
