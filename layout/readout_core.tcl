@@ -142,9 +142,11 @@ proc gate_stack {name pass_n pass_p inverter_p inverter_n} {
 
         # hold and column sides
         rect m1 [expr {-$column-0.115}] $c_pn [expr {-$column+0.115}] $c_pp
-        rect m1 [expr {$column-0.115}] $c_pn [expr {$column+0.115}] $c_pp
+        rect m1 [expr {$column-0.115}] [expr {$c_pn-0.15}] 1.1 [expr {$c_pn+0.15}]
+        rect m1 [expr {$column-0.115}] [expr {$c_pp-0.15}] 1.1 [expr {$c_pp+0.15}]
+        rect m1 0.8 [expr {$c_pn-0.15}] 1.1 [expr {$c_pp+0.15}]
         rect m1 $hold_x [expr {$mid-0.15}] [expr {-$column}] [expr {$mid+0.15}]
-        rect m1 $column [expr {$mid-0.15}] $column_x [expr {$mid+0.15}]
+        rect m1 0.8 [expr {$mid-0.15}] $column_x [expr {$mid+0.15}]
         stack $hold_x $mid 4
         rect m4 [expr {$hold_x-0.3}] [expr {$mid-0.2}] [expr {$hold_x+0.3}] $top
         cut 1 $column_x $mid
@@ -297,7 +299,7 @@ foreach x [list [expr {$cx0-3}] [expr {$cx3+3}]] {
 # tracks between the rows: hold_s above a grounded shield track, hold_r below it
 rect m4 $exit_left [expr {$yc+1.0}] [expr {$exit_right+0.3}] [expr {$yc+1.8}]
 rect m4 [expr {$cx0-0.75}] [expr {$yc-1.8}] [expr {$exit_right+0.3}] [expr {$yc-1.0}]
-rect m4 [expr {$cx0-3.5}] [expr {$yc-0.4}] [expr {$cx3+3.5}] [expr {$yc+0.4}]
+rect m4 [expr {$cx0-3.5}] [expr {$yc-0.4}] [expr {$exit_right+1.0}] [expr {$yc+0.4}]
 rect m3 -0.3 [expr {$yc-1.2}] 0.3 [expr {$yc+1.2}]
 cut 3 0 $yc
 
@@ -337,17 +339,23 @@ set well_pitch [expr {2*$follower_rx + 2.0}]
 set x_reset [expr {$follower_rx}]
 set x_signal [expr {2*$follower_rx + $well_pitch - $follower_rx}]
 set x_dummy [expr {$x_signal + $well_pitch}]
-set halves [list -$x_dummy vdd -$x_signal out_sig -$x_reset out_rst $x_reset out_rst $x_signal out_sig $x_dummy vdd]
+set halves [list \
+    -$x_dummy dummy vdd \
+    -$x_signal follower out_sig \
+    -$x_reset follower out_rst \
+    $x_reset follower out_rst \
+    $x_signal follower out_sig \
+    $x_dummy dummy vdd]
 set ring_top [expr {$y_follower + $follower_ry}]
 set ring_bottom [expr {$y_follower - $follower_ry}]
 set bar [expr {($fingers-1)/2.*$finger_pitch + [pad_half $follower_l]}]
 
-foreach {x net} $halves {
-    place [expr {$net eq "vdd" ? "readout_core_dummy" : "readout_core_follower"}] $x $y_follower
+foreach {x kind well} $halves {
+    place readout_core_$kind $x $y_follower
     rect m1 [expr {$x-$bar}] [expr {$follower_gate-0.115}] [expr {$x+$bar}] [expr {$follower_gate+0.115}]
     for {set j 0} {$j <= $fingers} {incr j} {
         set cx [expr {$x + ($j - $fingers/2.)*$finger_pitch}]
-        if {$j % 2 == 0 || $net eq "vdd"} {
+        if {$j % 2 == 0 || $kind eq "dummy"} {
             rect li [expr {$cx-0.085}] $follower_centre [expr {$cx+0.085}] $ring_top
         } else {
             set y [expr {$follower_centre + $finger_w/2. - 0.4}]
@@ -358,9 +366,9 @@ foreach {x net} $halves {
     }
     set tie [expr {$x - $finger_pitch/2.}]
     cut 1 $tie $ring_top
-    rect m2 [expr {$tie-0.15}] $ring_top [expr {$tie+0.15}] [expr {$track($net)+0.3}]
-    cut 2 $tie $track($net)
-    if {$net eq "vdd"} {
+    rect m2 [expr {$tie-0.15}] $ring_top [expr {$tie+0.15}] [expr {$track($well)+0.3}]
+    cut 2 $tie $track($well)
+    if {$kind eq "dummy"} {
         for {set k 0} {$k < $fingers} {incr k} {
             set gx [expr {$x + ($k - ($fingers-1)/2.)*$finger_pitch}]
             rect li [expr {$gx-0.085}] $ring_bottom [expr {$gx+0.085}] $follower_gate
