@@ -197,8 +197,8 @@ device readout_core_dummy sky130_fd_pr__pfet_01v8_lvt $half_params
 lassign [ring_half readout_core_follower] follower_rx follower_ry
 
 # current sources, bias diode and their dummies share one n-well
-set source_l [dict get $source l]
-set source_w [dict get $source w]
+set source_l [expr {max([dict get $source l], [dict get $diode l])}]
+set source_w [expr {max([dict get $source w], [dict get $diode w])}]
 device readout_core_source sky130_fd_pr__pfet_01v8 [dict merge $source {nf 1 topc 1 botc 0 guard 0}]
 device readout_core_diode sky130_fd_pr__pfet_01v8 [dict merge $diode {nf 1 topc 1 botc 0 guard 0}]
 set source_pitch [expr {$source_l + 0.58 + 0.62}]
@@ -226,8 +226,14 @@ set cx1 [expr {-$centre_gap/2. - $plate}]
 set cx2 [expr {-$cx1}]
 set cx0 [expr {$cx1 - $column_pitch}]
 set cx3 [expr {$cx2 + $column_pitch}]
-set exit_left [expr {$cx0 - $strip - 1.5}]
-set exit_right [expr {$cx3 + $strip + 1.5}]
+set well_pitch [expr {2*$follower_rx + 2.0}]
+set x_reset [expr {$follower_rx}]
+set x_signal [expr {2*$follower_rx + $well_pitch - $follower_rx}]
+set x_dummy [expr {$x_signal + $well_pitch}]
+set track_right [expr {$x_dummy + $follower_rx + 2.0}]
+set track_left [expr {-$track_right}]
+set exit_right [expr {max($cx3 + $strip + 1.5, $track_right + 1.5)}]
+set exit_left [expr {-$exit_right}]
 set array_left [expr {$cx0 - $strip}]
 set array_right [expr {$cx3 + $strip}]
 
@@ -335,10 +341,6 @@ rect m4 [expr {$exit_right-0.3}] [expr {$switch_hold_top-0.5}] [expr {$exit_righ
 set finger_pitch [pitch $follower_l]
 set follower_centre [expr {$y_follower + [gate_centre p 0 1]}]
 set follower_gate [expr {$follower_centre - [pad p $finger_w]}]
-set well_pitch [expr {2*$follower_rx + 2.0}]
-set x_reset [expr {$follower_rx}]
-set x_signal [expr {2*$follower_rx + $well_pitch - $follower_rx}]
-set x_dummy [expr {$x_signal + $well_pitch}]
 set halves [list \
     -$x_dummy dummy vdd \
     -$x_signal follower out_sig \
@@ -387,8 +389,6 @@ rect m4 [expr {$x_signal-0.3}] [expr {$y_gate-0.3}] [expr {$exit_right+0.3}] [ex
 rect m4 [expr {-$x_reset-0.3}] [expr {$y_gate-0.3}] [expr {$x_reset+0.3}] [expr {$y_gate+0.3}]
 
 # output tracks: the follower side below, the current-source side above, joined at the ends
-set track_left [expr {-$x_dummy - $follower_rx - 2.0}]
-set track_right [expr {-$track_left}]
 foreach net {vss vdd vdd_source} {
     rect m3 [expr {$vdd_left-0.3}] [expr {$track($net)-0.3}] [expr {$vdd_right+0.3}] [expr {$track($net)+0.3}]
 }
@@ -409,7 +409,6 @@ foreach x [list $vdd_left $vdd_right] {
 # current sources and bias diode: dummy, signal, reset, diode, reset, signal, dummy
 set source_centre [expr {$y_source + [gate_centre p 1 0]}]
 set source_gate [expr {$source_centre + [pad p $source_w]}]
-set source_column [expr {[pitch $source_l]/2.}]
 set ring_low [expr {$y_source - $source_gh2}]
 set ring_high [expr {$y_source + $source_gh2}]
 place readout_core_source_ring 0 $y_source
@@ -418,8 +417,9 @@ for {set i 0} {$i < 7} {incr i} {
     set x [expr {($i - 3)*$source_pitch}]
     set net [lindex $row $i]
     place [expr {$net eq "ibias_p" ? "readout_core_diode" : "readout_core_source"}] $x $y_source
-    set s [expr {$x - $source_column}]
-    set d [expr {$x + $source_column}]
+    set column [expr {[pitch [dict get [expr {$net eq "ibias_p" ? $diode : $source}] l]]/2.}]
+    set s [expr {$x - $column}]
+    set d [expr {$x + $column}]
     rect li [expr {$s-0.085}] $ring_low [expr {$s+0.085}] $source_centre
     cut 1 $s $ring_low
     rect m2 [expr {$s-0.15}] [expr {$track(vdd_source)-0.3}] [expr {$s+0.15}] $ring_low
@@ -440,24 +440,29 @@ for {set i 0} {$i < 7} {incr i} {
         }
     }
 }
-set source_bar [expr {2*$source_pitch + [pad_half $source_l]}]
+set source_bar [expr {2*$source_pitch + [pad_half [dict get $source l]]}]
 rect m1 -$source_bar [expr {$source_gate-0.115}] $source_bar [expr {$source_gate+0.115}]
 cut 1 0 $source_gate
 rect m2 -0.15 $source_gate 0.15 [expr {$y_bias+0.3}]
 cut 2 0 $y_bias
 
 # power-down pull-up beside the current sources
-set x_pd [expr {$track_right + 5.0}]
+set x_pd [expr {$source_gw/2. + 5.5}]
 set y_pd [expr {$y_source - $pd_top + $source_gh2}]
 place readout_core_powerdown $x_pd $y_pd
 rect m2 [expr {$x_pd-1.8-0.15}] [expr {$y_pd+$pd_top-0.5}] [expr {$x_pd-1.8+0.15}] [expr {$y_bias+0.3}]
 cut 2 [expr {$x_pd-1.8}] $y_bias
 rect m3 -0.3 [expr {$y_bias-0.3}] [expr {$x_pd-1.8+0.3}] [expr {$y_bias+0.3}]
 rect m2 [expr {$x_pd+1.5-0.15}] [expr {$y_pd+$pd_top-0.5}] [expr {$x_pd+1.5+0.15}] $y_top
-foreach {x net} [list [expr {$x_pd-2.7}] vss [expr {$x_pd-3.5}] vdd] {
-    rect m2 [expr {$x-0.25}] [expr {$track($net)-0.3}] [expr {$x+0.25}] [expr {$y_pd+$pd_bottom+0.5}]
-    cut 2 $x $track($net)
-}
+set x [expr {$x_pd-3.5}]
+rect m2 [expr {$x-0.25}] [expr {$track(vdd_source)-0.3}] [expr {$x+0.25}] [expr {$y_pd+$pd_bottom+0.5}]
+cut 2 $x $track(vdd_source)
+set x [expr {$x_pd-2.7}]
+set y_vss [expr {$y_top-0.8}]
+rect m2 [expr {$x-0.25}] [expr {$y_pd+$pd_top-0.5}] [expr {$x+0.25}] [expr {$y_vss+0.3}]
+rect m3 [expr {$x-0.3}] [expr {$y_vss-0.3}] [expr {$vss_right+0.3}] [expr {$y_vss+0.3}]
+cut 2 $x $y_vss
+cut 2 $vss_right $y_vss
 
 # ports
 proc port_on {name layer x y} {
