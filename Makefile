@@ -29,7 +29,7 @@ netlists: $(NETLISTS)
 $(NETLISTS) &: $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym) xschem/netlist.sh
 	bash xschem/netlist.sh build/xschem
 
-# readout_core: schematic for LVS, layout from its script, picture for the datasheet
+# readout_core layout, its LVS schematic and its picture
 lvs-schematic: build/lvs/readout_core.spice
 
 build/lvs/readout_core.spice: build/xschem/sample_hold.spice build/xschem/pmos_follower.spice spice/readout_core.spice

@@ -1,4 +1,4 @@
-# run from build/layout by make layout; writes readout_core.gds in the working directory
+# make layout runs this in build/layout, which gets readout_core.gds
 
 # sizes
 set pass_n {w 1 l 0.15}
@@ -6,6 +6,7 @@ set pass_p {w 1 l 0.15}
 set inverter_p {w 0.84 l 0.15}
 set inverter_n {w 0.42 l 0.15}
 set mim {w 11.05 l 11.05}
+# each follower is drawn as two halves of this size, interdigitated
 set follower {w 16 l 2 nf 2}
 set source {w 10 l 1}
 set diode {w 10 l 1}
@@ -27,7 +28,7 @@ proc cut {kind x y {w 0} {h 0}} {
     sky130::via${kind}_draw
 }
 
-# via stack from m1 up to m3 or m4, with pads large enough for metal area
+# via stack from m1 to m3 or m4
 proc stack {x y top} {
     cut 1 $x $y
     cut 2 $x $y
@@ -59,7 +60,7 @@ proc ring_half {cell} {
     return [list [expr {$x2*0.005}] [expr {$y2*0.005}]]
 }
 
-# generator geometry: gate centre offset from the cell origin, contact column pitch, gate contact distance
+# generator geometry
 proc gate_centre {kind topc botc} {
     set g [expr {$kind eq "p" ? 0.32 : 0.275}]
     set top [expr {$topc ? $g + 0.165 : 0.13}]
@@ -75,10 +76,9 @@ proc label_port {name layer x y} {
     label $name c $layer
 }
 
-# switch cell: inverter nfet, inverter pfet, pass pfet and (for the sample switch) pass nfet, stacked.
-# The pass pfet shares its n-well ring with the inverter pfet. With pass_n the cell is the
-# transmission gate (hold on the left at hold_x, column line and clock on the right);
-# without it, it is the power-down pull-up of the follower bias.
+# sample switch, or without pass_n the bias pull-up
+# The pass pfet shares its n-well ring with the inverter pfet. The hold leaves on the left,
+# the column line and the clock on the right.
 proc gate_stack {name pass_n pass_p inverter_p inverter_n} {
     set rings {}
     set w_pp [dict get $pass_p w]; set w_ip [dict get $inverter_p w]; set w_in [dict get $inverter_n w]
@@ -186,7 +186,7 @@ proc gate_stack {name pass_n pass_p inverter_p inverter_n} {
 lassign [gate_stack readout_core_switch $pass_n $pass_p $inverter_p $inverter_n] switch_bottom switch_top
 lassign [gate_stack readout_core_powerdown "" $bias_off $inverter_p $inverter_n] pd_bottom pd_top
 
-# hold capacitor unit, and follower halves in their own wells tied to their sources
+# hold unit and follower halves
 device readout_core_mim sky130_fd_pr__cap_mim_m3_1 [dict merge $mim {nx 1 ny 1}]
 set fingers [dict get $follower nf]
 set finger_w [expr {[dict get $follower w]/double($fingers)}]
@@ -196,7 +196,7 @@ device readout_core_follower sky130_fd_pr__pfet_01v8_lvt $half_params
 device readout_core_dummy sky130_fd_pr__pfet_01v8_lvt $half_params
 lassign [ring_half readout_core_follower] follower_rx follower_ry
 
-# current sources, bias diode and their dummies share one n-well
+# current-source row in one n-well
 set source_l [expr {max([dict get $source l], [dict get $diode l])}]
 set source_w [expr {max([dict get $source w], [dict get $diode w])}]
 device readout_core_source sky130_fd_pr__pfet_01v8 [dict merge $source {nf 1 topc 1 botc 0 guard 0}]
@@ -210,7 +210,8 @@ sky130::guard_ring $source_gw $source_gh [dict merge $sky130::ruleset \
 
 new readout_core
 
-# hold array geometry: columns 0 and 1 are mirrored so that every bottom-plate strip faces outwards
+# hold array geometry
+# Columns 0 and 1 are mirrored, so every bottom-plate strip faces outwards and screens the side runs.
 load readout_core_mim
 lassign [property FIXED_BBOX] fx1 fy1 fx2 fy2
 select top cell
@@ -288,8 +289,8 @@ foreach {cx y mirrored} [list $cx0 $yt 1 $cx1 $yt 1 $cx2 $yt 0 $cx3 $yt 0 \
     }
 }
 
-# bottom plates joined on metal 3 along each row and across the channel at both ends.
-# The crossings of the centre keep 1.2 um from any bottom plate, as the MIM rules ask.
+# bottom plates joined on metal 3
+# The centre crossings keep 1.2 um from every bottom plate, as the MIM rules ask.
 foreach y [list $yb $yt] {
     rect m3 $array_left [expr {$y-$plate}] $array_right [expr {$y+$plate}]
     rect m3 [expr {$vss_left-0.3}] [expr {$y-0.5}] $array_left [expr {$y+0.5}]
@@ -302,14 +303,14 @@ foreach x [list [expr {$cx0-3}] [expr {$cx3+3}]] {
     cut 3 $x $yc
 }
 
-# tracks between the rows: hold_s above a grounded shield track, hold_r below it
+# channel tracks, shield between the holds
 rect m4 $exit_left [expr {$yc+1.0}] [expr {$exit_right+0.3}] [expr {$yc+1.8}]
 rect m4 [expr {$cx0-0.75}] [expr {$yc-1.8}] [expr {$exit_right+0.3}] [expr {$yc-1.0}]
 rect m4 [expr {$cx0-3.5}] [expr {$yc-0.4}] [expr {$exit_right+1.0}] [expr {$yc+0.4}]
 rect m3 -0.3 [expr {$yc-1.2}] 0.3 [expr {$yc+1.2}]
 cut 3 0 $yc
 
-# top-plate taps: outer units onto the tracks, inner units onto the centre spines
+# top-plate taps
 foreach cx [list $cx0 $cx3] {
     rect m4 [expr {$cx-0.75}] [expr {$yc+1.0}] [expr {$cx+0.75}] [expr {$yt-$top_plate+0.1}]
     rect m4 [expr {$cx-0.75}] [expr {$yb+$top_plate-0.1}] [expr {$cx+0.75}] [expr {$yc-1.0}]
@@ -320,7 +321,7 @@ rect m4 $inner [expr {$yb-0.75}] [expr {-$inner}] [expr {$yb+0.75}]
 rect m4 -0.5 [expr {$yc+2.3}] 0.5 [expr {$y_gate+0.3}]
 rect m4 -0.5 [expr {$yb-0.75}] 0.5 [expr {$yc-2.3}]
 
-# spine crossings on metal 3, under the other hold track and the shield
+# centre crossings on metal 3
 cut 3 0 [expr {$yc+2.6}]
 rect m3 [expr {-$jumper-0.2}] [expr {$yc+2.4}] 0.2 [expr {$yc+2.8}]
 rect m3 [expr {-$jumper-0.2}] [expr {$yc-1.6}] [expr {-$jumper+0.2}] [expr {$yc+2.8}]
@@ -330,8 +331,7 @@ rect m3 -0.2 [expr {$yc-2.8}] [expr {$jumper+0.2}] [expr {$yc-2.4}]
 rect m3 [expr {$jumper-0.2}] [expr {$yc-2.8}] [expr {$jumper+0.2}] [expr {$yc+1.6}]
 cut 3 $jumper [expr {$yc+1.4}]
 
-# hold runs outside the array: hold_s up both sides to the outer followers and down to its switch,
-# hold_r down the right side to its switch
+# hold runs beside the array
 set switch_hold_top [expr {$y_switch + $switch_top}]
 rect m4 [expr {$exit_left-0.3}] [expr {$switch_hold_top-0.5}] [expr {$exit_left+0.3}] [expr {$y_gate+0.3}]
 rect m4 [expr {$exit_right-0.3}] [expr {$yc+1.0}] [expr {$exit_right+0.3}] [expr {$y_gate+0.3}]
@@ -383,12 +383,14 @@ foreach {x kind well} $halves {
 
 rect m1 [expr {-$x_reset}] [expr {$ring_top-0.115}] $x_reset [expr {$ring_top+0.115}]
 
-# follower gates: hold_s from both sides, hold_r from the centre spine
+# follower gates
 rect m4 $exit_left [expr {$y_gate-0.3}] [expr {-$x_signal+0.3}] [expr {$y_gate+0.3}]
 rect m4 [expr {$x_signal-0.3}] [expr {$y_gate-0.3}] [expr {$exit_right+0.3}] [expr {$y_gate+0.3}]
 rect m4 [expr {-$x_reset-0.3}] [expr {$y_gate-0.3}] [expr {$x_reset+0.3}] [expr {$y_gate+0.3}]
 
-# output tracks: the follower side below, the current-source side above, joined at the ends
+# output tracks
+# Follower taps land on the lower tracks and current-source drains on the upper ones, so their
+# vias never meet. The two out_sig and the two out_rst tracks are joined at the ends.
 foreach net {vss vdd vdd_source} {
     rect m3 [expr {$vdd_left-0.3}] [expr {$track($net)-0.3}] [expr {$vdd_right+0.3}] [expr {$track($net)+0.3}]
 }
@@ -406,7 +408,7 @@ foreach x [list $vdd_left $vdd_right] {
     cut 2 $x $track(vdd_source)
 }
 
-# current sources and bias diode: dummy, signal, reset, diode, reset, signal, dummy
+# current sources and bias diode
 set source_centre [expr {$y_source + [gate_centre p 1 0]}]
 set source_gate [expr {$source_centre + [pad p $source_w]}]
 set ring_low [expr {$y_source - $source_gh2}]
@@ -446,7 +448,7 @@ cut 1 0 $source_gate
 rect m2 -0.15 $source_gate 0.15 [expr {$y_bias+0.3}]
 cut 2 0 $y_bias
 
-# power-down pull-up beside the current sources
+# power-down pull-up
 set x_pd [expr {$source_gw/2. + 5.5}]
 set y_pd [expr {$y_source - $pd_top + $source_gh2}]
 place readout_core_powerdown $x_pd $y_pd
