@@ -17,7 +17,7 @@ VVPS := $(SEQUENCERS:%=build/sequencer/%.vvp)
 WRAPPERS := testmode wake
 WRAPPER_VVPS := $(WRAPPERS:%=build/sequencer/%.vvp)
 
-.PHONY: all netlists sequencer synth test signoff column check clean
+.PHONY: all netlists sequencer synth test signoff column check crossings crossings-table clean
 
 all: netlists sequencer
 
@@ -55,6 +55,26 @@ signoff: all
 check: synth signoff test
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# corner crossings of the supply and temperature ranges, one nominal run of every bench, outside CI
+CROSSINGS := ss_cold ff_hot_1v62 sf_cold fs_hot_1v62 fs_hot_1v98 ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("signoff/zebcolumn.toml", "rb"))["bench"]))')
+
+crossings: all
+	@rm -rf build/crossings
+	@mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
+	@for corner in $(CROSSINGS); do \
+	  echo "== $(SIGNOFF) sim crossings/zebcolumn.toml at $$corner"; \
+	  $(SIGNOFF) sim crossings/zebcolumn.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 3 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  echo $$? > build/crossings/$$corner.exit; \
+	  tail -n 3 build/crossings/$$corner.log; \
+	done
+	$(MAKE) --no-print-directory crossings-table
+
+crossings-table:
+	$(PYTHON) crossings/table.py build/crossings $(CROSSINGS) --output doc/crossings.rst
 
 clean:
 	rm -rf build
