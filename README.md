@@ -61,6 +61,14 @@ in `signoff/`, the pytest tests and the open items) is run by
 
 It took 429 s on 8 cores in the run above, and it passes with an empty HOME.
 
+Every bench of `signoff/zebcolumn.toml` is run once, without mismatch samples, at the crossings of
+the supply and temperature ranges in `crossings/zebcolumn.toml` by
+
+    make crossings
+
+which is not part of CI and writes its table to `doc/crossings.rst`. `make crossings-table` writes
+the table again from the runs left in `build/crossings`.
+
 ## Tools
 
 The project needs `signoff`, which judges every row of the specification from the benches. Its last
