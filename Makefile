@@ -22,7 +22,7 @@ WRAPPER_VVPS := $(WRAPPERS:%=build/sequencer/%.vvp)
 
 .PHONY: all netlists lvs-schematic layout layout-png sequencer synth test signoff column check crossings crossings-table clean
 
-all: netlists sequencer
+all: netlists sequencer lvs-schematic layout
 
 netlists: $(NETLISTS)
 
@@ -68,7 +68,7 @@ test:
 column: all
 	$(SIGNOFF) sim signoff/zebcolumn.toml readout --corner tt
 
-signoff: all lvs-schematic layout
+signoff: all
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \
