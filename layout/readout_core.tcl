@@ -7,9 +7,9 @@ set inverter_p {w 0.84 l 0.15}
 set inverter_n {w 0.42 l 0.15}
 set mim {w 11.05 l 11.05}
 # each follower is drawn as two halves of this size, interdigitated
-set follower {w 16 l 2 nf 2}
-set source {w 10 l 1}
-set diode {w 10 l 1}
+set follower {w 32 l 2 nf 4}
+set source {w 20 l 2}
+set diode {w 20 l 2}
 set bias_off {w 1 l 0.15}
 
 # drawing helpers

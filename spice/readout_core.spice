@@ -11,7 +11,7 @@ xfollower_signal hold_s out_sig ibias_p vdd vss pmos_follower
 xfollower_reset hold_r out_rst ibias_p vdd vss pmos_follower
 
 * bias diode, one unit against two in each follower source (4 uA in, 8 uA out)
-xbias ibias_p ibias_p vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias ibias_p ibias_p vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * power-down pulls vbp to vdd
 xpd_inverter_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
