@@ -22,8 +22,9 @@ First review
      - pfet_01v8 followers have a threshold near 1.1 V at ss_cold, which leaves the current source
        without headroom at the top of the range and bends the output by about 2.6 %.
      - breaks inl, test_levels
-     - Followers are pfet_01v8_lvt 32/2 (64 um2) with bulk tied to source, and the current sources
-       are pfet_01v8 10/1 units with a Vdsat near 0.1 V.
+     - Followers are pfet_01v8_lvt with bulk tied to source (64/2 since the offset budget, 32/2 in
+       the first circuit), and the current sources are pfet_01v8 units with a Vdsat near 0.1 V
+       (20/2 since the offset budget, 10/1 before).
      - ``inl`` prints ``headroom_mv`` (source Vsd less Vdsat at the dark level) at every corner;
        ``inl`` and ``testmode`` at ss_cold.
    * - DR-2
@@ -59,8 +60,9 @@ First review
    * - DR-6
      - A PMOS bias node of about 2.6 pF recharging from 1 uA needs about 4 us after power-down.
      - breaks wake at ss_cold
-     - ibias_p is 4 uA into one pfet_01v8 10/1 unit against two in each source, the load gate is
-       six 4/4 units.
+     - ibias_p is 4 uA into one pfet_01v8 unit against two in each source, the load gate is six
+       4/4 units. The units are 20/2 since the offset budget, which leaves the 1 us wake at
+       0.019 mV at ss_cold.
      - ``wake`` prints both bias nodes against time.
    * - DR-7
      - In test mode the column load's reference would float while the bench current still flows,
@@ -82,7 +84,7 @@ First review
    * - DR-10
      - A 16 um2 pfet_01v8 pair alone gives 2.07 mV offset sigma.
      - minor
-     - Follower area 64 um2.
+     - Follower area 64 um2, 128 um2 since the offset budget (LR-5).
      - ``offset`` with 30 samples.
    * - DR-11
      - The next stage's switch barely conducts near 1.2 V at 1.62 V.
@@ -132,8 +134,11 @@ Second review
      - Without a configuration of kind analog for the drawn core, its DRC, LVS and extraction are
        never judged, and the extracted rows run on the schematic.
      - makes acquisition_error and droop unproven
-     - A configuration of kind analog for readout_core comes with its layout.
-     - Not built yet. The layout, its configuration and the extracted rows are on the pending list.
+     - readout_core is drawn by ``layout/readout_core.tcl`` and judged by
+       ``signoff/readout_core.toml`` (DRC in both decks, LVS, extraction and the core_acquisition
+       row). The column's benches simulate the extracted core.
+     - ``signoff run signoff/readout_core.toml``; its layout fault (a follower well tied to vdd) is
+       caught by LVS.
 
 Review of the first circuit
 ---------------------------
@@ -185,5 +190,9 @@ Review of the first circuit
      - The offset sigma of 2.01 mV is half the limit, and the share of each device pair is not
        known.
      - minor
-     - LR5_FIX
-     - LR5_COVER
+     - A budget by device pair from the PDK's matching constants and each device's gm/I put the
+       current-source pair (1.88 mV) ahead of the follower pair (1.36 mV with a 64/2 follower). The
+       follower doubled to 64/2 (128 um2) and the current sources and bias diode lengthened to 20/2
+       at the same W/L. The offset sigma is 1.75 mV at tt (30 samples, extracted core).
+     - ``offset`` with 30 samples; the offset budget and the mismatch records at ss_cold and
+       ff_hot.
