@@ -17,7 +17,7 @@ VVPS := $(SEQUENCERS:%=build/sequencer/%.vvp)
 WRAPPERS := testmode wake
 WRAPPER_VVPS := $(WRAPPERS:%=build/sequencer/%.vvp)
 
-.PHONY: all netlists sequencer synth test signoff column check clean
+.PHONY: all netlists sequencer synth test signoff column check mismatch offset_budget clean
 
 all: netlists sequencer
 
@@ -55,6 +55,31 @@ signoff: all
 check: synth signoff test
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# mismatch records, outside CI: offset at every corner and the test levels at tt, 30 samples each
+# A failed run still reaches the record, so each run's status is left to the generator.
+MISMATCH_CORNERS := tt ss_cold ff_hot
+
+mismatch: all
+	@mkdir -p build/mismatch
+	@for corner in $(MISMATCH_CORNERS); do \
+	  $(SIGNOFF) sim signoff/zebcolumn.toml offset --corner $$corner --samples 30 -j 2 \
+	    --out build/mismatch/offset_$$corner > build/mismatch/offset_$$corner.log 2>&1; \
+	  echo "exit status $$?" >> build/mismatch/offset_$$corner.log; \
+	  cat build/mismatch/offset_$$corner.log; \
+	done
+	@$(SIGNOFF) sim mismatch/zebcolumn_mismatch.toml testmode --corner tt --samples 30 -j 2 \
+	  --out build/mismatch/testmode_tt > build/mismatch/testmode_tt.log 2>&1; \
+	  echo "exit status $$?" >> build/mismatch/testmode_tt.log
+	@cat build/mismatch/testmode_tt.log
+	$(PYTHON) mismatch/record.py --build build/mismatch --out doc/mismatch.rst
+
+# runs behind the offset budget: operating point, threshold sensitivity and the draws of the 30 seeds
+offset_budget: all
+	$(SIGNOFF) sim mismatch/zebcolumn_mismatch.toml operating_point threshold_sensitivity --corner tt \
+	  --schematic -j 2 --out build/offset_budget/nominal
+	$(SIGNOFF) sim mismatch/zebcolumn_mismatch.toml offset_draws --corner tt --schematic --samples 30 -j 2 \
+	  --out build/offset_budget/draws
 
 clean:
 	rm -rf build

@@ -7,9 +7,9 @@ E {}
 T {current source, two pfet 10/1 units on vbp} 320 -170 0 0 0.25 0.25 {}
 T {8 uA, vdsat near 0.1 V under the 0.15 V bound} 320 -145 0 0 0.25 0.25 {}
 T {L at most 1 um for a fast wake} 320 -120 0 0 0.25 0.25 {}
-T {follower lvt 32/2 nf 4 in its own n-well} 240 10 0 0 0.25 0.25 {}
+T {follower lvt 64/2 nf 8 in its own n-well} 240 10 0 0 0.25 0.25 {}
 T {bulk tied to source} 240 35 0 0 0.25 0.25 {}
-T {64 um2 of gate for an offset sigma near 2 mV} 240 60 0 0 0.25 0.25 {}
+T {128 um2 of gate, sized by the offset budget} 240 60 0 0 0.25 0.25 {}
 T {low vt leaves headroom for the current source} 240 85 0 0 0.25 0.25 {}
 N -160 -220 80 -220 {lab=vbp}
 N 80 -220 80 -120 {lab=vbp}
@@ -38,9 +38,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 40 0 0 {name=follower
-W=32
+W=64
 L=2
-nf=4
+nf=8
 model=pfet_01v8_lvt
 spiceprefix=X
 }
