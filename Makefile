@@ -62,6 +62,7 @@ MISMATCH_CORNERS := tt ss_cold ff_hot
 
 mismatch: all
 	@mkdir -p build/mismatch
+	@git describe --always --dirty > build/mismatch/commit
 	@for corner in $(MISMATCH_CORNERS); do \
 	  $(SIGNOFF) sim signoff/zebcolumn.toml offset --corner $$corner --samples 30 -j 2 \
 	    --out build/mismatch/offset_$$corner > build/mismatch/offset_$$corner.log 2>&1; \
@@ -80,6 +81,7 @@ offset_budget: all
 	  --schematic -j 2 --out build/offset_budget/nominal
 	$(SIGNOFF) sim mismatch/zebcolumn_mismatch.toml offset_draws --corner tt --schematic --samples 30 -j 2 \
 	  --out build/offset_budget/draws
+	$(PYTHON) mismatch/offset_split.py --nominal build/offset_budget/nominal --draws build/offset_budget/draws
 
 clean:
 	rm -rf build

@@ -1,18 +1,18 @@
-* dark line of the offset bench, with its devices named for the mismatch decks
+* dark line of the offset bench, shared by the mismatch decks
 
-* line timing, as in the offset bench
+* line timing of the offset bench
 .param t0=0.1u tr=0.2n
 .param tshs=40n tshs_open=1.04u trst=1.08u trst_end=1.58u tshr=1.62u tshr_open=2.62u
 .param t1={t0+tshr_open} tread={t1+tshr_open+100n}
 .param dark_start={vdd-0.6}
 .csparam offset_read={tread}
 .csparam shs_closed={t1+tshs_open-20n}
-.csparam shr_closed={t1+tshr_open-20n}
 
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd}
 vlow low 0 0
 
+* phases: two lines of one row
 vsel sel_in 0 pwl(0 0 {t0} 0 {t0+tr} {vdd})
 vrst rst_in 0 pwl(0 0 {t0+trst} 0 {t0+trst+tr} {vdd} {t0+trst_end} {vdd} {t0+trst_end+tr} 0
 + {t1+trst} 0 {t1+trst+tr} {vdd} {t1+trst_end} {vdd} {t1+trst_end+tr} 0)
@@ -24,8 +24,11 @@ xbsel sel_in 0 0 vdd_dig vdd_dig sel sky130_fd_sc_hd__buf_2
 xbrst rst_in 0 0 vdd_dig vdd_dig rst sky130_fd_sc_hd__buf_2
 xbshs shs_in 0 0 vdd_dig vdd_dig shs sky130_fd_sc_hd__buf_2
 xbshr shr_in 0 0 vdd_dig vdd_dig shr sky130_fd_sc_hd__buf_2
+
+* next stage open throughout
 xbnext_b low 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 
+* dark pixel and column
 xpix pd rst sel col vdd 0 pixel3t
 xdiode pd 0 photodiode
 ibias_n vdd ibias_n 1u

@@ -54,10 +54,8 @@ let offset_mv = 1e3*(out_reset_v-out_signal_v)
 print follower_gm_id follower_reset_gm_id source_gm_id source_reset_gm_id follower_ua source_ua
 print source_vdsat_v source_vsd_v hold_signal_v hold_reset_v out_signal_v out_reset_v offset_mv
 print switch_n_vgs switch_n_vth switch_p_vgs switch_p_vth
-set nominal_offset = $&offset_mv
 
-
-* threshold shift of each device in mV, its mismatch draw in a sampled run
+* threshold shift of each device in mV, which at tt is its mismatch draw
 let delvto_follower_signal = 1e3*@m.xdut.xslice.xcore.xfollower_signal.xfollower.msky130_fd_pr__pfet_01v8_lvt[delvto]
 let delvto_follower_reset = 1e3*@m.xdut.xslice.xcore.xfollower_reset.xfollower.msky130_fd_pr__pfet_01v8_lvt[delvto]
 let delvto_source1_signal = 1e3*@m.xdut.xslice.xcore.xfollower_signal.xsource1.msky130_fd_pr__pfet_01v8[delvto]
