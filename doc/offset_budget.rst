@@ -232,9 +232,20 @@ rows that the follower touches were run again on the schematic:
      - 333 mV
      - 380 mV
      - at least 50 mV
+   * - readout_settling (settle_error_mv)
+     - tt
+     - 0.1169 mV
+     - 0.1169 mV
+     - 1 mV
+   * - acquisition_error (error_mv)
+     - tt
+     - 0.0546 mV
+     - 0.0442 mV
+     - 1 mV
 
-The wake and inl figures are from ``signoff sim signoff/zebcolumn.toml wake inl --corner ss_cold
--j 2``. At ss_cold and ff_hot the offset bench gives 1.588 and 1.650 mV over the same seeds (see
+The figures are from ``signoff sim signoff/zebcolumn.toml wake inl --corner ss_cold -j 2`` and
+``signoff sim signoff/zebcolumn.toml acquire readout --corner tt -j 2``, the 32/2 column at commit
+031caa8. The other corners of acquire and readout were not run again. At ss_cold and ff_hot the offset bench gives 1.588 and 1.650 mV over the same seeds (see
 Mismatch records). The bench figure now meets the 2 mV aim, while the budget, at 2.32 mV, does not.
 Units and bias diode of 20/2 (W/L and so Vdsat kept) would bring the current-source part to
 0.94 mV and the budget to 1.65 mV. That estimate is from the same gm/I and has not been simulated

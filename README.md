@@ -61,6 +61,12 @@ in `signoff/`, the pytest tests and the open items) is run by
 
 It took 429 s on 8 cores in the run above, and it passes with an empty HOME.
 
+The runs behind the offset budget (about 2 minutes on 2 cores) and the mismatch records, which take
+about 50 minutes on 2 cores and are kept outside CI, are made by
+
+    make offset_budget
+    make mismatch
+
 ## Tools
 
 The project needs `signoff`, which judges every row of the specification from the benches. Its last
@@ -78,4 +84,5 @@ packages in `requirements.txt`.
 | `benches/` | one ngspice deck for each row, bench includes and sequencer wrappers |
 | `zebcolumn/` | measurement scripts used by the benches, with tests in `tests/` |
 | `signoff/` | configuration, the locked limits and the open items |
-| `doc/` | the design review table and a note on each design failure met |
+| `mismatch/` | decks and configuration of the offset budget and the mismatch records, and the record generator |
+| `doc/` | the design review table, a note on each design failure met, the offset budget and the mismatch records |
