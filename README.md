@@ -69,6 +69,12 @@ the supply and temperature ranges in `crossings/zebcolumn.toml` by
 which is not part of CI and writes its table to `doc/crossings.rst`. `make crossings-table` writes
 the table again from the runs left in `build/crossings`.
 
+The runs behind the offset budget (about 2 minutes on 2 cores) and the mismatch records, which take
+about 50 minutes on 2 cores and are kept outside CI, are made by
+
+    make offset_budget
+    make mismatch
+
 ## Tools
 
 The project needs `signoff`, which judges every row of the specification from the benches. Its last
@@ -86,4 +92,5 @@ packages in `requirements.txt`.
 | `benches/` | one ngspice deck for each row, bench includes and sequencer wrappers |
 | `zebcolumn/` | measurement scripts used by the benches, with tests in `tests/` |
 | `signoff/` | configuration, the locked limits and the open items |
-| `doc/` | the design review table and a note on each design failure met |
+| `mismatch/` | decks and configuration of the offset budget and the mismatch records, and the record generator |
+| `doc/` | the design review table, a note on each design failure met, the offset budget and the mismatch records |
