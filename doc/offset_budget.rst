@@ -57,13 +57,13 @@ to within 0.01 %.
      - gm/I (1/V)
      - Other
    * - follower, pfet_01v8_lvt 64/2 nf 8
-     - 7.82
-     - 13.75
+     - 7.92
+     - 13.71
      - 11.56 at the former 32/2 nf 4
-   * - current-source unit, pfet_01v8 10/1
-     - 3.91
-     - 13.94
-     - Vdsat 0.111 V, Vsd 0.532 V
+   * - current-source unit, pfet_01v8 20/2
+     - 3.96
+     - 13.98
+     - Vdsat 0.109 V, Vsd 0.531 V (13.94, 0.111 V at the former 10/1)
    * - switch nfet_01v8 1/0.15
      -
      -
@@ -86,11 +86,11 @@ other, hence a factor of √2.
 
 As a check, ``mismatch/threshold_sensitivity.sp`` moves the ``delvto`` of one device at a time by
 10 mV and runs the dark line again. Its output shift per volt is given beside the gm/I figure. It
-puts the follower at 0.887 rather than 1 because the kit model's threshold also enters its mobility
+puts the follower at 0.889 rather than 1 because the kit model's threshold also enters its mobility
 terms. The inverters only move the edge of the complementary gate, and their sensitivity is at most
 1e-4, the resolution of the printed figure.
 
-.. list-table:: Follower 64/2 nf 8, tt, schematic
+.. list-table:: Follower 64/2 nf 8 and current sources 20/2, tt, schematic
    :header-rows: 1
 
    * - Pair
@@ -105,18 +105,18 @@ terms. The inverters only move the edge of the complementary gate, and their sen
      - 2 pfet_01v8_lvt
      - 64/2 nf 8
      - Vt 0.963 mV
-     - 13.75
+     - 13.71
      - 1.361
-     - 0.887
-     - 1.208
+     - 0.889
+     - 1.210
    * - current-source pair
      - 4 pfet_01v8, two a path
-     - 10/1
-     - Vt 1.852 mV, I/I 2.58 %
-     - 13.94 over 13.75
-     - 1.878
-     - 0.518
-     - 1.918
+     - 20/2
+     - Vt 0.926 mV, I/I 1.29 %
+     - 13.98 over 13.71
+     - 0.944
+     - 0.524
+     - 0.970
    * - switch charge
      - 2 nfet_01v8, 2 pfet_01v8
      - 1/0.15
@@ -138,42 +138,49 @@ terms. The inverters only move the edge of the complementary gate, and their sen
      -
      -
      -
-     - 2.32
+     - 1.66
      -
-     - 2.27
+     - 1.55
 
-The offset bench gives 1.617 mV over its 30 fixed seeds at tt (``signoff sim signoff/zebcolumn.toml
-offset --corner tt --samples 30 -j 2``, schematic). With the former 32/2 follower the same budget
-was 1.925 (follower) and 2.233 (current sources), 2.95 mV in all (2.83 mV from the sensitivities),
-against 2.028 mV from the bench.
+The offset bench gives 1.197 mV over its 30 fixed seeds at tt with these sizes on the schematic
+(``make offset_budget``), and 1.747 mV with the extracted core (``signoff sim signoff/zebcolumn.toml
+offset --corner tt --samples 30``). The extracted core draws each follower as two halves and numbers
+its devices differently, so the same seeds give other draws. With the first circuit's 32/2 follower
+and 10/1 sources the budget was 1.925 mV (follower) and 2.233 mV (current sources), 2.95 mV in all
+(2.83 mV from the sensitivities), against 2.028 mV from the bench.
 
-The fixed seeds read low. ``mismatch/operating_point.sp`` also prints each device's ``delvto`` in
-every sample, and ``mismatch/offset_split.py`` splits the offset of each sample by the sensitivities
-above (both run by ``make offset_budget``, the 32/2 figures from the same decks at commit 031caa8).
-The 30 seeds happen to draw the current-source thresholds 12 % below the kit's sigma, and their part
-is correlated with the followers' part by -0.30:
+The fixed seeds read low on the schematic. ``mismatch/operating_point.sp`` also prints each device's
+``delvto`` in every sample, and the offset of each sample is split by the sensitivities above
+(``make offset_budget``). The 30 seeds draw the current-source thresholds below the kit's sigma, and
+their part is correlated with the followers' part by -0.30:
 
-.. list-table:: Split of the 30 samples at tt
+.. list-table:: Split of the 30 samples at tt, schematic
    :header-rows: 1
 
-   * - Follower
+   * - Sizes
      - Follower part (mV)
      - Current-source part (mV)
      - Switch part (mV)
      - Remainder (mV)
      - Bench sigma (mV)
-   * - 32/2 nf 4
+   * - follower 32/2 nf 4, sources 10/1
      - 1.617
      - 1.814
-     - 0.011
-     - 0.151
+     - 0.012
+     - 0.150
      - 2.028
-   * - 64/2 nf 8
+   * - follower 64/2 nf 8, sources 10/1
      - 1.168
-     - 1.522
+     - 1.523
      - 0.012
      - 0.148
      - 1.617
+   * - follower 64/2 nf 8, sources 20/2
+     - 1.170
+     - 0.770
+     - 0.011
+     - 0.150
+     - 1.197
 
 The remainder is what the linear split leaves. It comes from the devices outside the read paths,
 which move the hold level by 14 mV (sigma) and with it the followers' operating points.
@@ -181,73 +188,60 @@ which move the hold level by 14 mV (sigma) and with it the followers' operating 
 Sizes
 -----
 
-The current sources carry the larger share. Lengthening them is the lever, but the units mirror the
-bias diode in readout_core (pfet_01v8 10/1, mirrored 1:2), so their length must change with the
-diode's. With units of 20/2 against the 10/1 diode, the mean follower current of the 30 samples at
-tt fell from 7.74 to 5.65 uA (``mismatch/operating_point.sp``, schematic). The inl bench's
-current-source replica, which prints ``headroom_mv``, copies the 10/1 unit and has to follow as
-well.
-
-The follower was therefore doubled from 32/2 nf 4 (64 um²) to 64/2 nf 8 (128 um²). This lowers the
-follower part, and through the follower's higher gm/I the current-source part too. Its lower Vsg
-leaves the current sources more headroom. It also doubles the gate capacitance through which the
-next stage's kick reaches the hold (about 0.36 pF at 32/2, in the note on next-stage sampling). The
-rows that the follower touches were run again on the schematic:
+With the first circuit's sizes the current-source pair carried the larger share (2.23 mV against
+1.93 mV). Both levers were taken. The follower doubled from 32/2 nf 4 (64 um2) to 64/2 nf 8
+(128 um2), which lowers the follower part and, through the follower's higher gm/I, the
+current-source part too. The current-source units and the bias diode they mirror lengthened from
+10/1 to 20/2 at the same W/L, which keeps the 1:2 mirror, the 8 uA and a Vdsat of 0.109 V while
+halving their threshold sigma. The inl bench's replica of a unit, which prints ``headroom_mv``,
+follows the unit. The follower's gate adds about 0.36 pF that couples the next stage's kick into
+the hold, and the vbp node's gate capacitance grows about four times, so the rows that these
+devices touch were run again:
 
 .. list-table::
    :header-rows: 1
 
    * - Row (figure)
      - Corner
-     - Follower 32/2 nf 4
-     - Follower 64/2 nf 8
+     - First circuit
+     - Follower 64/2, sources 20/2
      - Limit
    * - offset_sigma (offset_mv, 30 samples)
      - tt
      - 2.028 mV
-     - 1.617 mV
+     - 1.747 mV
      - 4 mV
    * - offset budget (gm/I)
      - tt
      - 2.95 mV
-     - 2.32 mV
+     - 1.66 mV
      -
    * - wake_error (error_mv)
      - ss_cold
      - 0.00047 mV
-     - 0.00047 mV
+     - 0.00046 mV
      - 1 mV
    * - wake_error_1us (error_1us_mv)
      - ss_cold
      - 0.01551 mV
-     - 0.01596 mV
+     - 0.0186 mV
      - 1 mV
    * - inl (inl_pct)
      - ss_cold
      - 0.184 %
-     - 0.187 %
+     - 0.155 %
      - 0.5 %
    * - inl (headroom_mv)
      - ss_cold
      - 333 mV
      - 380 mV
      - at least 50 mV
-   * - readout_settling (settle_error_mv)
+   * - active_power (active_uw)
      - tt
-     - 0.1169 mV
-     - 0.1169 mV
-     - 1 mV
-   * - acquisition_error (error_mv)
-     - tt
-     - 0.0546 mV
-     - 0.0442 mV
-     - 1 mV
+     - 46.3 uW
+     - 46.7 uW
+     - 100 uW
 
-The figures are from ``signoff sim signoff/zebcolumn.toml wake inl --corner ss_cold -j 2`` and
-``signoff sim signoff/zebcolumn.toml acquire readout --corner tt -j 2``, the 32/2 column at commit
-031caa8. The other corners of acquire and readout were not run again. At ss_cold and ff_hot the offset bench gives 1.588 and 1.650 mV over the same seeds (see
-Mismatch records). The bench figure now meets the 2 mV aim, while the budget, at 2.32 mV, does not.
-Units and bias diode of 20/2 (W/L and so Vdsat kept) would bring the current-source part to
-0.94 mV and the budget to 1.65 mV. That estimate is from the same gm/I and has not been simulated
-in the project, and the wake rows must be run again with it, because the vbp node's gate
-capacitance grows about four times.
+The first circuit's figures are from the schematic at commit 031caa8. The new ones are from
+``signoff sim signoff/zebcolumn.toml`` with the extracted core at commit 967e5c3 (wake, inl and
+power without samples, offset with 30). Every row at every corner is in the README's results.
