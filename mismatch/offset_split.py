@@ -1,25 +1,12 @@
 """Splits the offset of each mismatch sample into the parts of the follower, current-source and switch pairs."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import numpy
 
-FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-
-
-def figures(path):
-    values = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return values
+from record import figures
 
 
 def main():
@@ -28,10 +15,10 @@ def main():
     parser.add_argument("--draws", default="build/offset_budget/draws", type=Path)
     arguments = parser.parse_args()
 
-    sensitivity = figures(arguments.nominal / "spec/threshold_sensitivity/tt/run.log")
+    sensitivity = figures(arguments.nominal / "spec/threshold_sensitivity/tt")
     nominal = sensitivity["offset_mv"]
     folders = sorted((arguments.draws / "spec/offset_draws").glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    samples = [figures(folder / "run.log") for folder in folders]
+    samples = [figures(folder) for folder in folders]
     missing = [folder.name for folder, values in zip(folders, samples) if "offset_mv" not in values]
     if not samples or missing:
         sys.exit(f"samples without an offset: {', '.join(missing) or 'no sample folder'}")
