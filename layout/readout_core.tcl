@@ -304,38 +304,57 @@ foreach x [list [expr {$cx0-3}] [expr {$cx3+3}]] {
 }
 
 # channel tracks, shield between the holds
-rect m4 $exit_left [expr {$yc+1.0}] [expr {$exit_right+0.3}] [expr {$yc+1.8}]
-rect m4 [expr {$cx0-0.75}] [expr {$yc-1.8}] [expr {$exit_right+0.3}] [expr {$yc-1.0}]
-rect m4 [expr {$cx0-3.5}] [expr {$yc-0.4}] [expr {$exit_right+1.0}] [expr {$yc+0.4}]
-rect m3 -0.3 [expr {$yc-1.2}] 0.3 [expr {$yc+1.2}]
+rect m4 $exit_left [expr {$yc+0.55}] [expr {$exit_right+0.3}] [expr {$yc+1.15}]
+rect m4 [expr {$cx0-0.75}] [expr {$yc-1.15}] [expr {$exit_right+0.3}] [expr {$yc-0.55}]
+rect m4 [expr {$cx0-3.5}] [expr {$yc-0.25}] [expr {$exit_right+1.0}] [expr {$yc+0.25}]
 cut 3 0 $yc
+
+# grounded strips beside the inner plates, which the tracks would otherwise see
+foreach side {1 -1} {
+    set y1 [expr {$yc+$side*2.3}]
+    set y2 [expr {$yc+$side*2.8}]
+    foreach {xo xi xv} [list [expr {$cx0+1.5}] -0.8 [expr {$cx0-3}] [expr {$cx3-1.5}] 0.8 [expr {$cx3+3}]] {
+        rect m4 $xo $y1 $xi $y2
+        rect m3 $xv $y1 $xo $y2
+        cut 3 $xo [expr {($y1+$y2)/2.}]
+    }
+}
 
 # top-plate taps
 foreach cx [list $cx0 $cx3] {
-    rect m4 [expr {$cx-0.75}] [expr {$yc+1.0}] [expr {$cx+0.75}] [expr {$yt-$top_plate+0.1}]
-    rect m4 [expr {$cx-0.75}] [expr {$yb+$top_plate-0.1}] [expr {$cx+0.75}] [expr {$yc-1.0}]
+    rect m4 [expr {$cx-0.75}] [expr {$yc+0.55}] [expr {$cx+0.75}] [expr {$yt-$top_plate+0.1}]
+    rect m4 [expr {$cx-0.75}] [expr {$yb+$top_plate-0.1}] [expr {$cx+0.75}] [expr {$yc-0.55}]
 }
 set inner [expr {$cx1 + $top_plate - 0.1}]
 rect m4 $inner [expr {$yt-0.75}] [expr {-$inner}] [expr {$yt+0.75}]
 rect m4 $inner [expr {$yb-0.75}] [expr {-$inner}] [expr {$yb+0.75}]
-rect m4 -0.5 [expr {$yc+2.3}] 0.5 [expr {$y_gate+0.3}]
-rect m4 -0.5 [expr {$yb-0.75}] 0.5 [expr {$yc-2.3}]
+rect m4 -0.5 [expr {$yc+2.35}] 0.5 [expr {$y_gate+0.3}]
+rect m4 -0.5 [expr {$yb-0.75}] 0.5 [expr {$yc-2.35}]
 
-# centre crossings on metal 3
-cut 3 0 [expr {$yc+2.6}]
-rect m3 [expr {-$jumper-0.2}] [expr {$yc+2.4}] 0.2 [expr {$yc+2.8}]
-rect m3 [expr {-$jumper-0.2}] [expr {$yc-1.6}] [expr {-$jumper+0.2}] [expr {$yc+2.8}]
-cut 3 [expr {-$jumper}] [expr {$yc-1.4}]
-cut 3 0 [expr {$yc-2.6}]
-rect m3 -0.2 [expr {$yc-2.8}] [expr {$jumper+0.2}] [expr {$yc-2.4}]
-rect m3 [expr {$jumper-0.2}] [expr {$yc-2.8}] [expr {$jumper+0.2}] [expr {$yc+1.6}]
-cut 3 $jumper [expr {$yc+1.4}]
+# centre crossings on metal 2 under a grounded metal 3 plate
+# The plate keeps 0.3 um from the landing pads and 1.2 um from every bottom plate.
+rect m3 -3.0 [expr {$yc-0.3}] 3.0 [expr {$yc+0.3}]
+rect m3 -3.0 [expr {$yc-0.3}] -0.6 [expr {$yc+2.8}]
+rect m3 0.6 [expr {$yc-2.8}] 3.0 [expr {$yc+0.3}]
+foreach side {1 -1} {
+    set ya [expr {$yc+$side*2.6}]
+    set y_land [expr {$yc-$side*0.85}]
+    set xj [expr {-$side*$jumper}]
+    cut 3 0 $ya
+    rect m3 -0.3 [expr {$ya-0.25}] 0.3 [expr {$ya+0.25}]
+    cut 2 0 $ya
+    cut 3 $xj $y_land
+    rect m3 [expr {$xj-0.3}] [expr {$y_land-0.25}] [expr {$xj+0.3}] [expr {$y_land+0.25}]
+    cut 2 $xj $y_land
+    rect m2 [expr {min(0,$xj)-0.35}] [expr {$ya-0.2}] [expr {max(0,$xj)+0.35}] [expr {$ya+0.2}]
+    rect m2 [expr {$xj-0.2}] [expr {min($ya,$y_land)-0.35}] [expr {$xj+0.2}] [expr {max($ya,$y_land)+0.35}]
+}
 
 # hold runs beside the array
 set switch_hold_top [expr {$y_switch + $switch_top}]
 rect m4 [expr {$exit_left-0.3}] [expr {$switch_hold_top-0.5}] [expr {$exit_left+0.3}] [expr {$y_gate+0.3}]
-rect m4 [expr {$exit_right-0.3}] [expr {$yc+1.0}] [expr {$exit_right+0.3}] [expr {$y_gate+0.3}]
-rect m4 [expr {$exit_right-0.3}] [expr {$switch_hold_top-0.5}] [expr {$exit_right+0.3}] [expr {$yc-1.0}]
+rect m4 [expr {$exit_right-0.3}] [expr {$yc+0.55}] [expr {$exit_right+0.3}] [expr {$y_gate+0.3}]
+rect m4 [expr {$exit_right-0.3}] [expr {$switch_hold_top-0.5}] [expr {$exit_right+0.3}] [expr {$yc-0.55}]
 
 # followers: dummy, signal, reset, reset, signal, dummy; the two reset halves share one well
 set finger_pitch [pitch $follower_l]
