@@ -80,16 +80,17 @@ check: synth signoff test
 	@cat signoff/pending
 
 # corner crossings of the supply and temperature ranges, one nominal run of every bench, outside CI
+CROSSING_CORES ?= 3
 CROSSINGS := ss_cold ff_hot_1v62 sf_cold fs_hot_1v62 fs_hot_1v98 ss_cold_rc_low ff_hot_rc_high
 CROSSING_BENCHES = $(shell $(PYTHON) -c 'import tomllib; print(*(bench["name"] for bench in tomllib.load(open("signoff/zebcolumn.toml", "rb"))["bench"]))')
 
 crossings: all
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
-	git describe --always --dirty > build/crossings/commit
 	@for corner in $(CROSSINGS); do \
 	  echo "== $(SIGNOFF) sim crossings/zebcolumn.toml at $$corner"; \
-	  $(SIGNOFF) sim crossings/zebcolumn.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 3 \
+	  git describe --always --dirty > build/crossings/$$corner.commit; \
+	  $(SIGNOFF) sim crossings/zebcolumn.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(CROSSING_CORES) \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 	  echo $$? > build/crossings/$$corner.exit; \
 	  tail -n 3 build/crossings/$$corner.log; \

@@ -20,32 +20,57 @@ makes every phase from a 50 MHz clock.
                                  through sky130_fd_sc_hd buffers
 ```
 
-The design is a first cut on the schematic. readout_core is not drawn yet, so every figure below is
-from the schematic with estimated wire loads, and the rows that the specification judges on an
-extracted layout (acquisition error and droop) are met on the schematic only.
+readout_core is drawn by one script (`layout/readout_core.tcl`) and the column's benches simulate its
+extracted netlist, with capacitance only. The pixel, the column load and the test-level generator
+stay schematics, with estimated wire loads at the slice. The eight 250 fF MIM units of the two holds
+form a common-centroid 2 x 4 array, the followers are split into halves placed A B B A with
+dummies, the current-source units and the bias diode share one common-centroid row, and grounded
+metal shields the hold nodes from each other, the clocks and the outputs. The core is 80.8 x 93.2 um
+and passes DRC in the Magic and KLayout decks and LVS.
+
+![readout_core layout](doc/readout_core_layout.png)
 
 ## Results
 
-Figures are from the schematic, in the run of `.ci/run` on a clean clone of commit 127cab3
-(2026-12-25). Worst is the worst corner of the row's corners.
+Figures are from the run of `.ci/run` on a clean clone of commit d3b9eb0 (2026-12-25). Rows marked
+extracted simulate the extracted readout_core with the other blocks on the schematic, and the
+sequencer in d_cosim where the bench has it. Worst is the worst corner of the row's corners.
 
-| Row | Limit | tt | ss_cold | ff_hot | Worst |
-|---|---|---|---|---|---|
-| readout_settling (settle_error_mv) | 1.0 mV | 0.113 | 0.085 | 0.078 | 0.113 |
-| acquisition_error (error_mv) | 1.0 mV | 0.048 | 0.027 | 0.083 | 0.083 |
-| droop (droop_mv) | 1.0 mV | | | 0.007 | 0.007 |
-| offset_sigma (offset_mv, 30 samples) | 4.0 mV | 2.01 | | | 2.01 |
-| inl (inl_pct) | 0.5 % | 0.067 | 0.184 | 0.036 | 0.184 |
-| wake_error (error_mv) | 1.0 mV | 0.00014 | 0.00001 | 0.0015 | 0.0015 |
-| test_levels (deviation_mv) | 2.0 mV | 0.093 | 0.071 | 0.188 | 0.188 |
-| active_power (active_uw) | 100 uW | 46.3 | | | 46.3 |
-| powerdown_current (pd_na) | 100 nA | | | 37.5 | 37.5 |
-| read_noise (read_noise_uv), stretch | 300 uV | 190 | 160 | 229 | 229 |
-| wake_error_1us (error_1us_mv), stretch | 1.0 mV | 0.012 | 0.011 | 0.011 | 0.012 |
+| Row | Limit | Netlist | tt | ss_cold | ff_hot | Worst |
+|---|---|---|---|---|---|---|
+| readout_settling (settle_error_mv) | 1.0 mV | core extracted | 0.116 | 0.095 | 0.075 | 0.116 |
+| acquisition_error (error_mv) | 1.0 mV | core extracted | 0.124 | 0.090 | 0.031 | 0.124 |
+| droop (droop_mv) | 1.0 mV | core extracted | | | 0.017 | 0.017 |
+| offset_sigma (offset_mv, 30 samples) | 4.0 mV | core extracted | 1.75 | | | 1.75 |
+| inl (inl_pct) | 0.5 % | core extracted | 0.075 | 0.178 | 0.028 | 0.178 |
+| wake_error (error_mv) | 1.0 mV | core extracted | 0.0014 | 0.0005 | 0.212 | 0.212 |
+| test_levels (deviation_mv) | 2.0 mV | core extracted | 0.130 | 0.133 | 0.066 | 0.133 |
+| active_power (active_uw) | 100 uW | core extracted | 46.7 | | | 46.7 |
+| powerdown_current (pd_na) | 100 nA | core extracted | | | 38.5 | 38.5 |
+| read_noise (read_noise_uv), stretch | 300 uV | core extracted | 171 | 141 | 207 | 207 |
+| wake_error_1us (error_1us_mv), stretch | 1.0 mV | core extracted | 0.017 | 0.019 | 0.230 | 0.230 |
+| readout_settling_hot_low_supply, ff_hot at 1.62 V | 1.0 mV | core extracted | | | 0.064 | 0.064 |
+| inl_hot_low_supply, ff_hot at 1.62 V | 0.5 % | core extracted | | | 0.021 | 0.021 |
+| core_acquisition (core_acquire.error_mv) | 1.0 mV | extracted | 0.104 | 0.011 | 0.035 | 0.104 |
+
+The last row is the drawn core alone (`signoff/readout_core.toml`), driven from the column's own
+pixel, load and array. The two rows at 1.62 V keep in CI the crossing at which readout and inl once
+gave no figure (see the note on the benches that failed hot at low supply).
 
 The behavioural model (model_agreement) and the sequencer's own bench, reset test and flow are not
-built yet. They stand in `signoff/pending` with the undrawn layout, the faults still to come, the
-datasheet and the corner crossings, so the run ends SIGNOFF OPEN.
+built yet. They stand in `signoff/pending` with the faults still to come, the datasheet, the lag
+bench and the over-range pixel, so the run of `signoff/zebcolumn.toml` ends SIGNOFF OPEN and that of
+`signoff/readout_core.toml` ends SIGNOFF PASS.
+
+Records outside CI, each with its generator and the commits of its runs. The mismatch records ran
+on the core before its hold shielding (see the note on hold-to-hold coupling), which moves the first
+test line and the testmode exit error most, and they were not run again after it.
+
+| Record | Document | Made by |
+|---|---|---|
+| every bench once at seven supply, temperature and process crossings | `doc/crossings.rst` | `make crossings` |
+| offset budget by device pair | `doc/offset_budget.rst` | `make offset_budget` |
+| offset with 30 samples at three corners, test levels with 30 samples at tt | `doc/mismatch.rst` | `make mismatch` |
 
 ## Use
 
@@ -59,7 +84,11 @@ in `signoff/`, the pytest tests and the open items) is run by
 
     .ci/run
 
-It took 429 s on 8 cores in the run above, and it passes with an empty HOME.
+It took 1981 s on 8 cores in the run above, while the crossings and the mismatch records ran on
+five of those cores, and it passes with an empty HOME.
+
+The core's GDS is written to `build/layout/readout_core.gds` by `make layout`, and its picture in
+`doc/` by `make layout-png`. No GDS or extraction is committed.
 
 Every bench of `signoff/zebcolumn.toml` is run once, without mismatch samples, at the crossings of
 the supply and temperature ranges in `crossings/zebcolumn.toml` by
@@ -79,8 +108,9 @@ about 50 minutes on 2 cores and are kept outside CI, are made by
 
 The project needs `signoff`, which judges every row of the specification from the benches. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim,
-xschem, Icarus Verilog, Yosys with read_slang, the sky130A PDK under PDK_ROOT, and Python 3 with the
-packages in `requirements.txt`.
+xschem, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout (for the core's layout,
+DRC, LVS and picture), the sky130A PDK under PDK_ROOT, and Python 3 with the packages in
+`requirements.txt`.
 
 ## Layout of the sources
 
@@ -88,9 +118,11 @@ packages in `requirements.txt`.
 |---|---|
 | `xschem/` | leaf cells pixel3t, column_load, sample_hold, pmos_follower, test_levels |
 | `spice/` | readout_core and the zebcolumn slice |
+| `layout/` | the readout_core layout script and the script that draws its picture |
 | `rtl/` | the sequencer |
 | `benches/` | one ngspice deck for each row, bench includes and sequencer wrappers |
 | `zebcolumn/` | measurement scripts used by the benches, with tests in `tests/` |
-| `signoff/` | configuration, the locked limits and the open items |
+| `signoff/` | configurations of the column and the drawn core, the locked limits and the open items |
+| `crossings/` | configuration of the crossings and the generator of their table |
 | `mismatch/` | decks and configuration of the offset budget and the mismatch records, and the record generator |
 | `doc/` | the design review table, a note on each design failure met, the offset budget and the mismatch records |
