@@ -63,8 +63,9 @@ bench and the over-range pixel, so the run of `signoff/zebcolumn.toml` ends SIGN
 `signoff/readout_core.toml` ends SIGNOFF PASS.
 
 Records outside CI, each with its generator and the commits of its runs. The mismatch records ran
-on the core before its hold shielding (see the note on hold-to-hold coupling), which moves the first
-test line and the testmode exit error most, and they were not run again after it.
+on the core before its hold shielding (see the note on hold-to-hold coupling) and were not run again
+after it. In nominal runs at ff_hot the shielding took the test levels' deviation from 1.23 to
+0.066 mV and the testmode exit error from 1.76 to 0.25 mV.
 
 | Record | Document | Made by |
 |---|---|---|
