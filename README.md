@@ -59,7 +59,7 @@ gave no figure (see the note on the benches that failed hot at low supply).
 
 The behavioural model (model_agreement) and the sequencer's own bench, reset test and flow are not
 built yet. They stand in `signoff/pending` with the faults still to come, the datasheet, the lag
-bench, the over-range pixel and a whole rerun of the crossings on the final design, so the run of `signoff/zebcolumn.toml` ends SIGNOFF OPEN and that of
+bench and the over-range pixel, so the run of `signoff/zebcolumn.toml` ends SIGNOFF OPEN and that of
 `signoff/readout_core.toml` ends SIGNOFF PASS.
 
 Records outside CI, each with its generator and the commits of its runs. The mismatch records ran
