@@ -101,8 +101,7 @@ def run_commit(build):
 
 def list_table(rows):
     header = ["Figure", "Corner", "Samples", "Mean (mV)", "Sigma (mV)", "Worst sample (mV)", "Limit (mV)", "Failed samples", "signoff"]
-    lines = [".. list-table::", "   :header-rows: 1", "", ""]
-    lines = lines[:3]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
         lines.extend(f"     - {cell}" for cell in row[1:])
