@@ -78,7 +78,7 @@ class Table:
         return float(area / (self.stop - self.start))
 
 
-def read_table(path):
+def read_table(path, scale="time"):
     path = Path(path)
     try:
         text = path.read_text()
@@ -92,9 +92,9 @@ def read_table(path):
     if header is None:
         raise MeasurementError(f"{path}: empty file")
     names = lines[header].split()
-    if names[0].lower() != "time":
+    if names[0].lower() != scale:
         raise MeasurementError(
-            f"{path}: first column is {names[0]}, not time (write with wr_vecnames and wr_singlescale)"
+            f"{path}: first column is {names[0]}, not {scale} (write with wr_vecnames and wr_singlescale)"
         )
 
     rows, numbers = [], []
