@@ -20,7 +20,7 @@ VVPS := $(SEQUENCERS:%=build/sequencer/%.vvp)
 WRAPPERS := testmode wake
 WRAPPER_VVPS := $(WRAPPERS:%=build/sequencer/%.vvp)
 
-.PHONY: all netlists lvs-schematic layout layout-png sequencer synth test signoff column check crossings crossings-table mismatch offset_budget clean
+.PHONY: all netlists lvs-schematic layout layout-png sequencer synth test signoff column check crossings crossings-table mismatch offset_budget model-records clean
 
 all: netlists sequencer lvs-schematic layout
 
@@ -126,6 +126,23 @@ offset_budget: all
 	$(SIGNOFF) sim mismatch/zebcolumn_mismatch.toml offset_draws --corner tt --schematic --samples 30 -j 2 \
 	  --out build/offset_budget/draws
 	$(PYTHON) mismatch/offset_split.py --nominal build/offset_budget/nominal --draws build/offset_budget/draws
+
+# model records, outside CI: linearity over 256 levels and the read-noise budget at each corner
+# A failed run still reaches the record, so each run's status is left to the generator.
+RECORD_CORNERS := tt ss_cold ff_hot
+RECORD_CORES ?= 3
+
+model-records: all
+	@rm -rf build/records
+	@mkdir -p build/records
+	@git describe --always --dirty > build/records/commit
+	@for corner in $(RECORD_CORNERS); do \
+	  $(SIGNOFF) sim signoff/zebcolumn.toml model noise --corner $$corner --samples 0 -j $(RECORD_CORES) \
+	    --out build/records/$$corner > build/records/$$corner.log 2>&1; \
+	  echo "exit status $$?" >> build/records/$$corner.log; \
+	  cat build/records/$$corner.log; \
+	done
+	$(PYTHON) -m zebcolumn.records --runs build/records $(RECORD_CORNERS) --output doc/model_records.rst
 
 clean:
 	rm -rf build

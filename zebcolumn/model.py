@@ -149,6 +149,7 @@ class Blocks:
     followers: dict
     follower_transconductance: dict
     source_transconductance: dict
+    next_capacitance: Curve
 
 
 def table_curve(table, name, values):
@@ -196,6 +197,8 @@ def read_blocks(directory, temperature):
                           f"hold leakage, {name}"),
         )
 
+    next_capacitance = curve(core, "charge_next", core_source, scale=-1 / step)
+
     follower = read_table(directory / "follower_transfer.dat", scale="v-sweep")
     follower_push = read_table(directory / "follower_push.dat", scale="v-sweep")
     follower_bias = read_table(directory / "follower_bias_step.dat", scale="v-sweep")
@@ -225,6 +228,7 @@ def read_blocks(directory, temperature):
         followers=followers,
         follower_transconductance=follower_gm,
         source_transconductance=source_gm,
+        next_capacitance=next_capacitance,
     )
 
 
@@ -301,6 +305,34 @@ class Model:
             "follower_gain": follower_gain["signal"],
             "gain": blocks.pixel.slope(middle_diode) * follower_gain["signal"],
         }
+
+    def linearity(self, dark_diode, timing, start_column, previous_signal, previous_reset, count=256):
+        """Double-sampled output over the signal range, and its largest distance from the end-point line in %."""
+        swings = np.linspace(0, SIGNAL_RANGE, count)
+        outputs = np.array([self.double_sampled(dark_diode - swing, dark_diode, timing, start_column, previous_signal,
+                                                previous_reset) for swing in swings])
+        line = outputs[0] + (outputs[-1] - outputs[0]) * swings / SIGNAL_RANGE
+        deviation = 100 * (outputs - line) / (outputs[-1] - outputs[0])
+        return swings, outputs, deviation
+
+    def noise_budget(self, dark_diode):
+        """rms noise of each source at the double-sampled output, V, at mid-scale."""
+        blocks = self.blocks
+        diode = dark_diode - SIGNAL_RANGE / 2
+        column = blocks.pixel(diode)
+        temperature = blocks.temperature
+        budget = {}
+        for name in ("signal", "reset"):
+            hold = blocks.holds[name].capacitance(column)
+            gain = blocks.followers[name].slope(column)
+            budget[f"{name} hold kT/C"] = ktc_noise(temperature, hold) * gain
+            budget[f"pixel follower and column load, {name} sample"] = gain * sampled_follower_noise(
+                temperature, blocks.column_capacitance + hold, 1 / blocks.pixel_resistance(diode),
+                blocks.load_transconductance(diode))
+            budget[f"{name} follower and its source, next-stage sample"] = sampled_follower_noise(
+                temperature, blocks.next_capacitance(column), blocks.follower_transconductance[name](column),
+                blocks.source_transconductance[name](column))
+        return budget
 
     def parameters(self, level):
         blocks = self.blocks

@@ -2,12 +2,13 @@
 .include benches/include/column_bench.sp
 
 .param push=0.5u bias_step=0.2u
-.param level=0.5 step=20m tstep=0.3u topen=1u tleak=10u tr=0.2n
+.param offset=0.1 level=0.5 step=20m tstep=0.3u topen=1u tleak=10u tr=0.2n
 .csparam sweep_stop={vdd-0.2}
 .csparam tstep={tstep}
 .csparam topen={topen}
 .csparam tleak={tleak}
 .csparam step={step}
+.csparam offset={offset}
 .csparam push={push}
 .csparam bias_step={bias_step}
 .csparam before={topen-10n}
@@ -29,10 +30,14 @@ ipush_signal 0 transfer_signal 0
 ipush_reset 0 transfer_reset 0
 xtransfer sweep vdd_dig vdd_dig ibias_transfer low transfer_signal transfer_reset vdd_transfer 0 readout_core
 
-* one core a hold, one with both open; each column source steps once, then the holds open
-vcol_signal col_signal 0 dc {level} ac 1 pwl(0 {level} {tstep} {level} {tstep+2n} {level+step})
-vcol_reset col_reset 0 dc {level} ac 1 pwl(0 {level} {tstep} {level} {tstep+2n} {level+step})
-vcol_open col_open 0 dc {level} pwl(0 {level} {tstep} {level} {tstep+2n} {level+step})
+* one core a hold, one with both open; each column source steps once, the holds open, and the column
+* then moves by the offset, as the reset level follows a signal sample
+vcol_signal col_signal 0 dc {level} ac 1 pwl(0 {level} {tstep} {level} {tstep+2n} {level+step}
++ {topen+0.5u} {level+step} {topen+0.5u+2n} {level+step+offset})
+vcol_reset col_reset 0 dc {level} ac 1 pwl(0 {level} {tstep} {level} {tstep+2n} {level+step}
++ {topen+0.5u} {level+step} {topen+0.5u+2n} {level+step+offset})
+vcol_open col_open 0 dc {level} pwl(0 {level} {tstep} {level} {tstep+2n} {level+step}
++ {topen+0.5u} {level+step} {topen+0.5u+2n} {level+step+offset})
 vclose close_in 0 pwl(0 {vdd} {topen} {vdd} {topen+tr} 0)
 xbclose close_in 0 0 vdd_dig vdd_dig close sky130_fd_sc_hd__buf_2
 ibias_signal ibias_signal 0 4u
@@ -41,6 +46,10 @@ ibias_open ibias_open 0 4u
 xsignal col_signal close low ibias_signal low signal_out_sig signal_out_rst vdd 0 readout_core
 xreset col_reset low close ibias_reset low reset_out_sig reset_out_rst vdd 0 readout_core
 xopen col_open low low ibias_open low open_out_sig open_out_rst vdd 0 readout_core
+
+* next stage closed, the followers' sampling load
+vnext_level next_level 0 dc {level} pwl(0 {level} {tstep} {level} {tstep+2n} {level+step})
+xnext next_level vdd_dig low vdd 0 next_stage
 
 * The leakage reading is a few microvolts at the hot corner, so the transient integrates tightly.
 .option method=gear reltol=1e-5
@@ -69,6 +78,7 @@ echo block follower_bias_step 0 $&bias_step
 
 echo block column_step 0 $&step
 echo block leak_time 0 $&tleak
+echo block leak_offset 0 $&offset
 
 foreach level @LEVELS@
   alterparam level=$level
@@ -86,6 +96,7 @@ foreach level @LEVELS@
   meas tran charge_signal integ i(vcol_signal) from=$&charge_start to=$&charge_stop
   meas tran charge_reset integ i(vcol_reset) from=$&charge_start to=$&charge_stop
   meas tran charge_open integ i(vcol_open) from=$&charge_start to=$&charge_stop
+  meas tran charge_next integ i(vnext_level) from=$&charge_start to=$&charge_stop
   meas tran signal_before find v(xsignal.hold_s) at=$&before
   meas tran signal_after find v(xsignal.hold_s) at=$&after
   meas tran signal_leak_start find v(xsignal.hold_s) at=$&leak_start
@@ -102,6 +113,7 @@ foreach level @LEVELS@
   echo block charge_signal $&held_level $&charge_signal
   echo block charge_reset $&held_level $&charge_reset
   echo block charge_open $&held_level $&charge_open
+  echo block charge_next $&held_level $&charge_next
   echo block pedestal_signal $&held_level $&pedestal_signal
   echo block pedestal_reset $&held_level $&pedestal_reset
   echo block drift_signal $&held_level $&drift_signal
