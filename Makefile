@@ -20,7 +20,7 @@ VVPS := $(SEQUENCERS:%=build/sequencer/%.vvp)
 WRAPPERS := testmode wake
 WRAPPER_VVPS := $(WRAPPERS:%=build/sequencer/%.vvp)
 
-.PHONY: all netlists lvs-schematic layout layout-png sequencer synth test signoff column check crossings crossings-table mismatch offset_budget clean
+.PHONY: all netlists lvs-schematic layout layout-png sequencer synth flow test signoff column check crossings crossings-table mismatch offset_budget clean
 
 all: netlists sequencer lvs-schematic layout
 
@@ -61,6 +61,10 @@ $(WRAPPER_VVPS): build/sequencer/%.vvp: benches/rtl/%_bench.sv rtl/sequencer.sv
 
 synth:
 	$(YOSYS) -q -p 'read_slang rtl/sequencer.sv; synth -top sequencer; check -assert; select -assert-none t:$$_DLATCH*'
+
+# the sequencer through the stock OpenROAD flow, as its signoff bench runs it
+flow:
+	sh flow/sequencer_flow.sh build/flow
 
 test:
 	$(PYTHON) -m pytest -q tests
