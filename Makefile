@@ -20,7 +20,7 @@ VVPS := $(SEQUENCERS:%=build/sequencer/%.vvp)
 WRAPPERS := testmode wake
 WRAPPER_VVPS := $(WRAPPERS:%=build/sequencer/%.vvp)
 
-.PHONY: all netlists lvs-schematic layout layout-png sequencer synth flow test signoff column check crossings crossings-table mismatch offset_budget model-records clean
+.PHONY: all netlists lvs-schematic layout layout-png sequencer synth flow test signoff column check crossings crossings-table mismatch offset_budget model-records datasheet-plots clean
 
 all: netlists sequencer lvs-schematic layout
 
@@ -147,6 +147,21 @@ model-records: all
 	  cat build/records/$$corner.log; \
 	done
 	$(PYTHON) -m zebcolumn.records --runs build/records $(RECORD_CORNERS) --output doc/model_records.rst
+
+# datasheet curves, outside CI: readout, inl, wake, test mode and the model at three corners
+DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_CORES ?= 2
+
+datasheet-plots: all
+	@rm -rf build/datasheet
+	@mkdir -p build/datasheet
+	@git describe --always --dirty > build/datasheet/commit
+	@for corner in $(DATASHEET_CORNERS); do \
+	  $(SIGNOFF) sim signoff/zebcolumn.toml readout inl wake testmode model --corner $$corner --samples 0 \
+	    -j $(DATASHEET_CORES) --out build/datasheet/$$corner > build/datasheet/$$corner.log 2>&1 & \
+	done; wait
+	@cat build/datasheet/*.log
+	$(PYTHON) -m zebcolumn.datasheet_plots --runs build/datasheet --output doc $(DATASHEET_CORNERS)
 
 clean:
 	rm -rf build

@@ -108,7 +108,7 @@ save v(pd_2us) v(pd_1us) v(pd_reference) v(shs_2us) v(shs_1us) v(shs_reference)
 + v(ibias_n_2us) v(ibias_n_1us) v(ibias_n_reference) v(ibias_p_2us) v(ibias_p_1us) v(ibias_p_reference)
 run
 wrdata wake.dat v(pd_2us) v(pd_1us) v(pd_reference) v(shs_2us) v(shs_1us) v(shs_reference)
-+ v(out_sig_2us) v(out_sig_1us) v(out_sig_reference)
++ v(out_sig_2us) v(out_sig_1us) v(out_sig_reference) v(ibias_n_2us) v(ibias_p_2us)
 
 * bias nodes against the reference, 2 us wake
 let bias_n = 1e3*(v(ibias_n_2us) - v(ibias_n_reference))
