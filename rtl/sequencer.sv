@@ -31,6 +31,9 @@ module sequencer #(
   localparam int SHR_OFF     = SHR_ON + SAMPLE_CYCLES;
   localparam int LINE_CYCLES = SHR_OFF + HOLD_CYCLES;
 
+  // tap k stays one cycle past the opening of shs, then tap 7 takes over
+  localparam int TAP_SWAP    = SHS_OFF + 1;
+
   // The first shs falls WAKE_CYCLES after pd or load_pd falls. A long wake waits
   // with the power up before the line starts, a short one starts the line first.
   localparam int WAIT_CYCLES  = WAKE_CYCLES > SHS_OFF ? WAKE_CYCLES - SHS_OFF : 0;
@@ -131,6 +134,8 @@ module sequencer #(
   end
 
   // line phases
+  // In the first cycle of its slot a select or tap keeps only the lines already on. Two rows or two
+  // taps then never drive the column together across the skew of the phase buffers.
   always_comb begin
     shs_next = 1'b0;
     shr_next = 1'b0;
@@ -143,9 +148,13 @@ module sequencer #(
       shr_next = count_next >= COUNT_WIDTH'(SHR_ON) && count_next < COUNT_WIDTH'(SHR_OFF);
 
       if (test_next) begin
-        tap_next = count_next < COUNT_WIDTH'(RST_ON) ? 8'd1 << line_next : 8'h80;
+        tap_next = count_next < COUNT_WIDTH'(TAP_SWAP) ? 8'd1 << line_next : 8'h80;
+        if (count_next == '0 || count_next == COUNT_WIDTH'(TAP_SWAP))
+          tap_next = tap_next & tap;
       end else begin
         sel_next = ROWS'(1) << line_next;
+        if (count_next == '0)
+          sel_next = sel_next & sel;
         if (count_next >= COUNT_WIDTH'(RST_ON) && count_next < COUNT_WIDTH'(RST_OFF))
           rst_next = sel_next;
       end
