@@ -20,7 +20,7 @@ VVPS := $(SEQUENCERS:%=build/sequencer/%.vvp)
 WRAPPERS := testmode wake
 WRAPPER_VVPS := $(WRAPPERS:%=build/sequencer/%.vvp)
 
-.PHONY: all netlists lvs-schematic layout layout-png sequencer synth flow test signoff column check crossings crossings-table mismatch offset_budget model-records datasheet-plots clean
+.PHONY: all netlists lvs-schematic layout layout-png sequencer sequencer-checks synth flow test signoff column check crossings crossings-table mismatch offset_budget model-records datasheet-plots clean
 
 all: netlists sequencer lvs-schematic layout
 
@@ -58,6 +58,12 @@ $(VVPS): build/sequencer/%.vvp: rtl/sequencer.sv
 $(WRAPPER_VVPS): build/sequencer/%.vvp: benches/rtl/%_bench.sv rtl/sequencer.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s $*_bench -o $@ $^
+
+# the sequencer's self-checking bench and reset test, as signoff runs them
+sequencer-checks:
+	@mkdir -p build/sequencer/check build/sequencer/reset
+	SIGNOFF_DIR=build/sequencer/check sh benches/sequencer_bench.sh
+	SIGNOFF_DIR=build/sequencer/reset sh benches/sequencer_reset.sh
 
 synth:
 	$(YOSYS) -q -p 'read_slang rtl/sequencer.sv; synth -top sequencer; check -assert; select -assert-none t:$$_DLATCH*'
