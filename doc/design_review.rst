@@ -128,8 +128,9 @@ Second review
      - breaks the hold through readout
      - run and test_mode act only at the end of a line's hold, and pd, load_pd and test_en change
        only there.
-     - The rule is in ``rtl/sequencer.sv``. Its check belongs to the self-checking sequencer bench,
-       which is not built yet and is on the pending list.
+     - The rule is in ``rtl/sequencer.sv``. ``sequencer_bench`` changes run and test_mode in the
+       middle of lines, with one-cycle pulses and a drop of run during the wake, and checks that
+       every output follows its model, which acts on them only at the end of the hold.
    * - R2-4
      - Without a configuration of kind analog for the drawn core, its DRC, LVS and extraction are
        never judged, and the extracted rows run on the schematic.
@@ -176,8 +177,10 @@ Review of the first circuit
      - Consecutive row selects, and tap k against tap 7 in test mode, change on the same clock edge.
      - breaks the non-overlap of phases
      - One clock of all-off between consecutive selects and between taps, inside the 40 ns gaps.
-     - Not built yet. The change comes with the self-checking sequencer bench, which checks every pair
-       of phases for overlap and is on the pending list.
+     - ``sequencer_bench`` checks every pair of selects, taps, resets and sample clocks for overlap,
+       and the all-off cycle between consecutive drivers, in eight parameter sets. A select that was
+       off now rises 20 ns before shs closes, and tap k falls 20 ns after shs opens. The spacing of
+       rst, shs and shr stays 40 ns.
    * - LR-4
      - test_levels and column_load ran without estimated wire loads on the tap lines, the string and
        the mirror gate.
