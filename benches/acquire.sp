@@ -19,12 +19,12 @@ option numdgt=8
 save v(shs) v(shr) v(next) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold_a) v(hold_b)
 + v(xdut.xcolumn.xslice.xcore.hold_s) v(xdut.xcolumn.xslice.xcore.hold_r) v(xref0.xcolumn.xslice.xcore.hold_s) v(xref1.xcolumn.xslice.xcore.hold_s) v(xref2.xcolumn.xslice.xcore.hold_s)
 + v(xhold_a.hold_r) v(xhold_b.hold_r)
-+ v(pd0) v(pd1) v(pd2) v(rpd0) v(rpd1) v(rpd2) v(col) v(rcol0) v(rcol1) v(rcol2)
++ v(diode0) v(diode1) v(diode2) v(rdiode0) v(rdiode1) v(rdiode2) v(col) v(rcol0) v(rcol1) v(rcol2)
 run
 wrdata acquire.dat v(shs) v(shr) v(next) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold_a) v(hold_b)
 + v(xdut.xcolumn.xslice.xcore.hold_s) v(xdut.xcolumn.xslice.xcore.hold_r) v(xref0.xcolumn.xslice.xcore.hold_s) v(xref1.xcolumn.xslice.xcore.hold_s) v(xref2.xcolumn.xslice.xcore.hold_s)
 + v(xhold_a.hold_r) v(xhold_b.hold_r)
-+ v(pd0) v(pd1) v(pd2) v(rpd0) v(rpd1) v(rpd2) v(col) v(rcol0) v(rcol1) v(rcol2)
++ v(diode0) v(diode1) v(diode2) v(rdiode0) v(rdiode1) v(rdiode2) v(col) v(rcol0) v(rcol1) v(rcol2)
 
 * lowest column level at the measured signal samples, lines 3 to 5
 let opening = t0 + 3*tl + tshs_open

@@ -38,9 +38,9 @@ xbnext next_in 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
 xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 
 * pixel exposed between its lines, deselected before the measured line
-xpix pd rst sel col vdd 0 pixel3t
-xdiode pd 0 photodiode
-iphoto pd 0 pwl(0 0 {tphoto} 0 {tphoto+10n} {iphoto} {tphoto+texpose} {iphoto} {tphoto+texpose+10n} 0)
+xpix diode rst sel col vdd 0 pixel3t
+xdiode diode 0 photodiode
+iphoto diode 0 pwl(0 0 {tphoto} 0 {tphoto+10n} {iphoto} {tphoto+texpose} {iphoto} {tphoto+texpose+10n} 0)
 
 * column
 ibias_n vdd ibias_n 1u
@@ -49,7 +49,7 @@ xdut col shs shr low low low low low low low low low low low ibias_n ibias_p ref
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
-.ic v(pd)={dark_start}
+.ic v(diode)={dark_start}
 .tran 1n {tstop+20n}
 
 * At reltol=1e-4 the trapezoidal steps leave up to 0.15 mV of false charge on a hold when the next stage

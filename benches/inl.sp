@@ -85,25 +85,25 @@ vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
 * photocurrent from just after the first-pass reset to just before the second-pass select
-.subckt photocurrent pd vss start=0 current=0
+.subckt photocurrent diode vss start=0 current=0
 vshape shape vss pwl(0 0 {start} 0 {start+10n} 1 {start+tint} 1 {start+tint+10n} 0)
-bflow pd vss i={current}*v(shape,vss)/(1+1.65m*(temper-27))
+bflow diode vss i={current}*v(shape,vss)/(1+1.65m*(temper-27))
 .ends
 
 * rows 0 to 8 measured, row k integrating k steps; rows 9 and 10 dark for the history, row 11 dark so
 * that row 0 follows a dark line; every row read twice, the first pass unmeasured
-xpix0 pd0 rst0 sel0 col drain0 0 pixel3t
-xpix1 pd1 rst1 sel1 col drain1 0 pixel3t
-xpix2 pd2 rst2 sel2 col drain2 0 pixel3t
-xpix3 pd3 rst3 sel3 col drain3 0 pixel3t
-xpix4 pd4 rst4 sel4 col drain4 0 pixel3t
-xpix5 pd5 rst5 sel5 col drain5 0 pixel3t
-xpix6 pd6 rst6 sel6 col drain6 0 pixel3t
-xpix7 pd7 rst7 sel7 col drain7 0 pixel3t
-xpix8 pd8 rst8 sel8 col drain8 0 pixel3t
-xpix9 pd9 rst9 sel9 col vdd 0 pixel3t
-xpix10 pd10 rst10 sel10 col vdd 0 pixel3t
-xpix11 pd11 rst11 sel11 col vdd 0 pixel3t
+xpix0 diode0 rst0 sel0 col drain0 0 pixel3t
+xpix1 diode1 rst1 sel1 col drain1 0 pixel3t
+xpix2 diode2 rst2 sel2 col drain2 0 pixel3t
+xpix3 diode3 rst3 sel3 col drain3 0 pixel3t
+xpix4 diode4 rst4 sel4 col drain4 0 pixel3t
+xpix5 diode5 rst5 sel5 col drain5 0 pixel3t
+xpix6 diode6 rst6 sel6 col drain6 0 pixel3t
+xpix7 diode7 rst7 sel7 col drain7 0 pixel3t
+xpix8 diode8 rst8 sel8 col drain8 0 pixel3t
+xpix9 diode9 rst9 sel9 col vdd 0 pixel3t
+xpix10 diode10 rst10 sel10 col vdd 0 pixel3t
+xpix11 diode11 rst11 sel11 col vdd 0 pixel3t
 vdrain0 vdd drain0 0
 vdrain1 vdd drain1 0
 vdrain2 vdd drain2 0
@@ -113,26 +113,26 @@ vdrain5 vdd drain5 0
 vdrain6 vdd drain6 0
 vdrain7 vdd drain7 0
 vdrain8 vdd drain8 0
-xdiode0 pd0 0 photodiode
-xdiode1 pd1 0 photodiode
-xdiode2 pd2 0 photodiode
-xdiode3 pd3 0 photodiode
-xdiode4 pd4 0 photodiode
-xdiode5 pd5 0 photodiode
-xdiode6 pd6 0 photodiode
-xdiode7 pd7 0 photodiode
-xdiode8 pd8 0 photodiode
-xdiode9 pd9 0 photodiode
-xdiode10 pd10 0 photodiode
-xdiode11 pd11 0 photodiode
-xlight1 pd1 0 photocurrent start={t0+1*tl+trst_end+tstart} current={1*istep}
-xlight2 pd2 0 photocurrent start={t0+2*tl+trst_end+tstart} current={2*istep}
-xlight3 pd3 0 photocurrent start={t0+3*tl+trst_end+tstart} current={3*istep}
-xlight4 pd4 0 photocurrent start={t0+4*tl+trst_end+tstart} current={4*istep}
-xlight5 pd5 0 photocurrent start={t0+5*tl+trst_end+tstart} current={5*istep}
-xlight6 pd6 0 photocurrent start={t0+6*tl+trst_end+tstart} current={6*istep}
-xlight7 pd7 0 photocurrent start={t0+7*tl+trst_end+tstart} current={7*istep}
-xlight8 pd8 0 photocurrent start={t0+8*tl+trst_end+tstart} current={8*istep}
+xdiode0 diode0 0 photodiode
+xdiode1 diode1 0 photodiode
+xdiode2 diode2 0 photodiode
+xdiode3 diode3 0 photodiode
+xdiode4 diode4 0 photodiode
+xdiode5 diode5 0 photodiode
+xdiode6 diode6 0 photodiode
+xdiode7 diode7 0 photodiode
+xdiode8 diode8 0 photodiode
+xdiode9 diode9 0 photodiode
+xdiode10 diode10 0 photodiode
+xdiode11 diode11 0 photodiode
+xlight1 diode1 0 photocurrent start={t0+1*tl+trst_end+tstart} current={1*istep}
+xlight2 diode2 0 photocurrent start={t0+2*tl+trst_end+tstart} current={2*istep}
+xlight3 diode3 0 photocurrent start={t0+3*tl+trst_end+tstart} current={3*istep}
+xlight4 diode4 0 photocurrent start={t0+4*tl+trst_end+tstart} current={4*istep}
+xlight5 diode5 0 photocurrent start={t0+5*tl+trst_end+tstart} current={5*istep}
+xlight6 diode6 0 photocurrent start={t0+6*tl+trst_end+tstart} current={6*istep}
+xlight7 diode7 0 photocurrent start={t0+7*tl+trst_end+tstart} current={7*istep}
+xlight8 diode8 0 photocurrent start={t0+8*tl+trst_end+tstart} current={8*istep}
 
 * dut column
 ibias_n vdd ibias_n 1u
@@ -147,8 +147,8 @@ ereplica replica 0 out_rst 0 1
 
 * Rows 0 to 10 start well below the reset level, so that the first-pass reset sets them whatever the
 * corner, and rows 9 and 10 come out of it alike. Row 11 starts near the dark level of an unselected pixel.
-.ic v(pd0)={bright} v(pd1)={bright} v(pd2)={bright} v(pd3)={bright} v(pd4)={bright} v(pd5)={bright}
-+ v(pd6)={bright} v(pd7)={bright} v(pd8)={bright} v(pd9)={bright} v(pd10)={bright} v(pd11)={dark}
+.ic v(diode0)={bright} v(diode1)={bright} v(diode2)={bright} v(diode3)={bright} v(diode4)={bright} v(diode5)={bright}
++ v(diode6)={bright} v(diode7)={bright} v(diode8)={bright} v(diode9)={bright} v(diode10)={bright} v(diode11)={dark}
 .tran 1n {t0+22*tl+tshr_open+0.2u}
 
 .control
@@ -157,11 +157,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(shs) v(shr) v(out_sig) v(out_rst) v(col) v(vdd) v(replica)
-+ v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(pd8)
++ v(diode0) v(diode1) v(diode2) v(diode3) v(diode4) v(diode5) v(diode6) v(diode7) v(diode8)
 + i(vdrain0) i(vdrain1) i(vdrain2) i(vdrain3) i(vdrain4) i(vdrain5) i(vdrain6) i(vdrain7) i(vdrain8)
 + @m.xreplica1.msky130_fd_pr__pfet_01v8[vdsat]
 run
-wrdata inl.dat v(shs) v(shr) v(out_sig) v(out_rst) v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(pd8)
+wrdata inl.dat v(shs) v(shr) v(out_sig) v(out_rst) v(diode0) v(diode1) v(diode2) v(diode3) v(diode4) v(diode5) v(diode6) v(diode7) v(diode8)
 
 * column level and load current at the measured signal samples, lines 12 to 20
 let col_min_v = v(vdd)[0]

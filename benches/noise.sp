@@ -26,9 +26,9 @@ xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 * The photodiode is held through a noiseless 10 meg. Far larger values let the photodiode's dark-current
 * shot noise, which is no read noise, into the band (about 240 uV at ff_hot through 1 G).
 vdark dark 0 {dark_start} ac 1
-rdark dark pd 10meg noisy=0
-xpix pd rst sel col vdd 0 pixel3t
-xdiode pd 0 photodiode
+rdark dark diode 10meg noisy=0
+xpix diode rst sel col vdd 0 pixel3t
+xdiode diode 0 photodiode
 
 * replica pixel, reset once
 vreplica_reset replica_reset_in 0 pwl(0 0 0.1u 0 0.1002u {vdd} 0.6u {vdd} 0.6002u 0)

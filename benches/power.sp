@@ -62,12 +62,12 @@ bibias_n vdd ibias_n i=1u*(1-v(pd)/v(vdd_dig))
 bibias_p ibias_p 0 i=4u*(1-v(pd)/v(vdd_dig))
 
 * column, row 0 dark
-xpix0 pd0 rst0 sel0 col vdd 0 pixel3t
-xdiode0 pd0 0 photodiode
+xpix0 diode0 rst0 sel0 col vdd 0 pixel3t
+xdiode0 diode0 0 photodiode
 xdut col shs shr pd load_pd test_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 column_bench
 
-.ic v(pd0)={dark_start}
+.ic v(diode0)={dark_start}
 .tran 1n {tstop+tpower_down}
 
 .control

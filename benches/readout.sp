@@ -64,13 +64,13 @@ vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
 * dut column: rows 0 to 2 read twice, the first pass unmeasured; row 1 bright
-xpix0 pd0 rst0 sel0 col vdd 0 pixel3t
-xpix1 pd1 rst1 sel1 col vdd 0 pixel3t
-xpix2 pd2 rst2 sel2 col vdd 0 pixel3t
-xdiode0 pd0 0 photodiode
-xdiode1 pd1 0 photodiode
-xdiode2 pd2 0 photodiode
-iphoto1 pd1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {iphoto}
+xpix0 diode0 rst0 sel0 col vdd 0 pixel3t
+xpix1 diode1 rst1 sel1 col vdd 0 pixel3t
+xpix2 diode2 rst2 sel2 col vdd 0 pixel3t
+xdiode0 diode0 0 photodiode
+xdiode1 diode1 0 photodiode
+xdiode2 diode2 0 photodiode
+iphoto1 diode1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {iphoto}
 + {tm1+tshs_open-tref-0.2u} {iphoto} {tm1+tshs_open-tref-0.2u+10n} 0)
 ibias_n vdd ibias_n 1u
 ibias_p ibias_p 0 4u
@@ -93,13 +93,13 @@ xbrsel2 sel2 win2 0 0 vdd_dig vdd_dig rsel2 sky130_fd_sc_hd__or2_1
 xbrshs0 rshs0_in 0 0 vdd_dig vdd_dig rshs0 sky130_fd_sc_hd__buf_2
 xbrshs1 rshs1_in 0 0 vdd_dig vdd_dig rshs1 sky130_fd_sc_hd__buf_2
 xbrshs2 rshs2_in 0 0 vdd_dig vdd_dig rshs2 sky130_fd_sc_hd__buf_2
-xrpix0 rpd0 rst0 rsel0 rcol0 vdd 0 pixel3t
-xrpix1 rpd1 rst1 rsel1 rcol1 vdd 0 pixel3t
-xrpix2 rpd2 rst2 rsel2 rcol2 vdd 0 pixel3t
-xrdiode0 rpd0 0 photodiode
-xrdiode1 rpd1 0 photodiode
-xrdiode2 rpd2 0 photodiode
-irphoto1 rpd1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {iphoto}
+xrpix0 rdiode0 rst0 rsel0 rcol0 vdd 0 pixel3t
+xrpix1 rdiode1 rst1 rsel1 rcol1 vdd 0 pixel3t
+xrpix2 rdiode2 rst2 rsel2 rcol2 vdd 0 pixel3t
+xrdiode0 rdiode0 0 photodiode
+xrdiode1 rdiode1 0 photodiode
+xrdiode2 rdiode2 0 photodiode
+irphoto1 rdiode1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {iphoto}
 + {tm1+tshs_open-tref-0.2u} {iphoto} {tm1+tshs_open-tref-0.2u+10n} 0)
 ibias_n0 vdd ribias_n0 1u
 ibias_p0 ribias_p0 0 4u
@@ -135,8 +135,8 @@ xnext0 hout_rst0 next next_b vdd 0 next_stage
 xnext1 hout_rst1 next next_b vdd 0 next_stage
 xnext2 hout_rst2 next next_b vdd 0 next_stage
 
-.ic v(pd0)={dark_start} v(pd1)={dark_start} v(pd2)={dark_start}
-+ v(rpd0)={dark_start} v(rpd1)={dark_start} v(rpd2)={dark_start}
+.ic v(diode0)={dark_start} v(diode1)={dark_start} v(diode2)={dark_start}
++ v(rdiode0)={dark_start} v(rdiode1)={dark_start} v(rdiode2)={dark_start}
 .tran 1n {t0+6*tl}
 
 .control
@@ -147,12 +147,12 @@ option numdgt=8
 save v(shs) v(shr) v(next) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold0) v(hold1) v(hold2)
 + v(out_sig) v(out_rst) v(rout_sig0) v(rout_sig1) v(rout_sig2) v(hout_rst0) v(hout_rst1) v(hout_rst2)
 + v(xref0.xslice.xcore.hold_s) v(xref1.xslice.xcore.hold_s) v(xref2.xslice.xcore.hold_s)
-+ v(pd0) v(pd1) v(pd2) v(rpd0) v(rpd1) v(rpd2) v(col) v(pd) v(xdut.xnext_signal.held) v(xdut.xnext_reset.held)
++ v(diode0) v(diode1) v(diode2) v(rdiode0) v(rdiode1) v(rdiode2) v(col) v(pd) v(xdut.xnext_signal.held) v(xdut.xnext_reset.held)
 run
 wrdata readout.dat v(shs) v(shr) v(next) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold0) v(hold1) v(hold2)
 + v(out_sig) v(out_rst) v(rout_sig0) v(rout_sig1) v(rout_sig2) v(hout_rst0) v(hout_rst1) v(hout_rst2)
 + v(xref0.xslice.xcore.hold_s) v(xref1.xslice.xcore.hold_s) v(xref2.xslice.xcore.hold_s)
-+ v(pd0) v(pd1) v(pd2) v(rpd0) v(rpd1) v(rpd2) v(col)
++ v(diode0) v(diode1) v(diode2) v(rdiode0) v(rdiode1) v(rdiode2) v(col)
 
 * next stage against the follower output at the end of its last sample
 meas tran next_signal_v find v(xdut.xnext_signal.held) at=$&next_read

@@ -66,7 +66,7 @@ def readout_run(path, signal_levels, reset_levels, deviations=None):
     for pixel in range(1, count):
         reset = np.clip((time - starts[pixel] - PIXEL_RESET) / 10e-9, 0, 1)
         photodiode = signal_levels[pixel] + (reset_levels[pixel] - signal_levels[pixel]) * reset
-        columns[f"v(xpix{pixel - 1}.pd)"] = photodiode
+        columns[f"v(xpix{pixel - 1}.diode)"] = photodiode
         selected = line == pixel
         column[selected] = 0.4 + GAIN * photodiode[selected] + deviations[pixel] * reset[selected]
     columns["v(out_sig)"] = track_and_hold(time, columns["v(shs)"], column)
@@ -75,7 +75,7 @@ def readout_run(path, signal_levels, reset_levels, deviations=None):
 
 
 def points_of(path, pixels=5, delay=100e-9):
-    photodiodes = [f"v(xpix{pixel}.pd)" for pixel in range(pixels)]
+    photodiodes = [f"v(xpix{pixel}.diode)" for pixel in range(pixels)]
     lines = list(range(1, pixels + 1))
     table = read_table(path)
     return inl.line_points(table, VDD, "v(shs)", "v(shr)", "v(out_sig)", "v(out_rst)", photodiodes, lines, delay)
@@ -151,10 +151,10 @@ def test_output_of_the_wrong_sign_is_refused(tmp_path):
 # command line
 
 def command(path, *extra):
-    photodiodes = [f"v(xpix{pixel}.pd)" for pixel in range(5)]
+    photodiodes = [f"v(xpix{pixel}.diode)" for pixel in range(5)]
     return [
         str(path), "--vdd", "1.8", "--shs", "v(shs)", "--shr", "v(shr)", "--out-sig", "v(out_sig)",
-        "--out-rst", "v(out_rst)", "--pd", *photodiodes, "--lines", "1", "2", "3", "4", "5", *extra,
+        "--out-rst", "v(out_rst)", "--diode", *photodiodes, "--lines", "1", "2", "3", "4", "5", *extra,
     ]
 
 

@@ -182,7 +182,7 @@ def tracking_run(path, reference_follows):
         photodiode_column = np.full_like(time, 1.3)
     columns = {name: table.column(name) for name in table.names}
     columns["v(hold_s_ref)"] = reference
-    columns["v(pd)"] = photodiode_column
+    columns["v(diode)"] = photodiode_column
     return read_table(write_table(path, columns))
 
 
@@ -191,7 +191,7 @@ def test_reference_that_follows_its_leaking_source_is_accepted(tmp_path):
 
     with pytest.raises(MeasurementError, match="sample 3 .* moved"):
         errors_of(table)
-    errors = errors_of(table, inputs={"v(hold_s_ref)": "v(pd)"})
+    errors = errors_of(table, inputs={"v(hold_s_ref)": "v(diode)"})
     assert errors[:2] == pytest.approx([-0.8, -0.5], abs=1e-5)
 
 
@@ -199,7 +199,7 @@ def test_reference_ramping_against_a_still_source_is_refused(tmp_path):
     table = tracking_run(tmp_path / "run.dat", reference_follows=False)
 
     with pytest.raises(MeasurementError, match="sample 3 .* moved 3.98"):
-        errors_of(table, inputs={"v(hold_s_ref)": "v(pd)"})
+        errors_of(table, inputs={"v(hold_s_ref)": "v(diode)"})
 
 
 def test_only_openings_that_a_reference_follows_are_measured(tmp_path):

@@ -14,9 +14,9 @@ N 20 -120 20 -30 {lab=vdd}
 N 20 -120 320 -120 {lab=vdd}
 N 320 -120 320 110 {lab=vdd}
 N -120 0 -20 0 {lab=rst}
-N -120 140 20 140 {lab=pd}
-N 20 30 20 140 {lab=pd}
-N 20 140 280 140 {lab=pd}
+N -120 140 20 140 {lab=diode}
+N 20 30 20 140 {lab=diode}
+N 20 140 280 140 {lab=diode}
 N 320 170 320 210 {lab=source}
 N 320 210 320 250 {lab=source}
 N 180 280 280 280 {lab=sel}
@@ -50,6 +50,6 @@ C {lab_pin.sym} 320 210 0 1 {name=l4 lab=source}
 C {iopin.sym} -120 -120 2 0 {name=p1 lab=vdd}
 C {iopin.sym} -120 -80 2 0 {name=p2 lab=vss}
 C {ipin.sym} -120 0 0 0 {name=p3 lab=rst}
-C {iopin.sym} -120 140 2 0 {name=p4 lab=pd}
+C {iopin.sym} -120 140 2 0 {name=p4 lab=diode}
 C {ipin.sym} 180 280 0 0 {name=p5 lab=sel}
 C {opin.sym} 420 360 0 0 {name=p6 lab=col}

@@ -80,7 +80,7 @@ def argument_parser():
     parser.add_argument("--shr", required=True, metavar="CLK", help="reset sample clock")
     parser.add_argument("--out-sig", required=True, metavar="NODE", help="signal output")
     parser.add_argument("--out-rst", required=True, metavar="NODE", help="reset output")
-    parser.add_argument("--pd", nargs="+", required=True, metavar="NODE", help="photodiode of each measured line")
+    parser.add_argument("--diode", nargs="+", required=True, metavar="NODE", help="photodiode of each measured line")
     parser.add_argument("--lines", nargs="+", type=cli.line_number, required=True, metavar="L", help="measured lines")
     parser.add_argument("--range", type=cli.positive, default=0.25, metavar="V", help="signal range")
     parser.add_argument("--delay", type=cli.non_negative, default=100e-9, metavar="S", help="read after shr opens")
@@ -91,7 +91,7 @@ def measure(arguments):
     table = read_table(arguments.file)
     inputs, outputs = line_points(
         table, arguments.vdd, arguments.shs, arguments.shr, arguments.out_sig, arguments.out_rst,
-        arguments.pd, arguments.lines, arguments.delay,
+        arguments.diode, arguments.lines, arguments.delay,
     )
     return linearity_figures(linearity(inputs, outputs, arguments.range))
 

@@ -68,13 +68,13 @@ xbhold_a hold_a_in 0 0 vdd_dig vdd_dig hold_a sky130_fd_sc_hd__buf_2
 xbhold_b hold_b_in 0 0 vdd_dig vdd_dig hold_b sky130_fd_sc_hd__buf_2
 
 * dut column: dark, bright, dark
-xpix0 pd0 rst0 sel0 col vdd 0 pixel3t
-xpix1 pd1 rst1 sel1 col vdd 0 pixel3t
-xpix2 pd2 rst2 sel2 col vdd 0 pixel3t
-xdiode0 pd0 0 photodiode
-xdiode1 pd1 0 photodiode
-xdiode2 pd2 0 photodiode
-iphoto1 pd1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {iphoto} {tm1+tshs_open-tref-0.2u} {iphoto} {tm1+tshs_open-tref-0.2u+10n} 0)
+xpix0 diode0 rst0 sel0 col vdd 0 pixel3t
+xpix1 diode1 rst1 sel1 col vdd 0 pixel3t
+xpix2 diode2 rst2 sel2 col vdd 0 pixel3t
+xdiode0 diode0 0 photodiode
+xdiode1 diode1 0 photodiode
+xdiode2 diode2 0 photodiode
+iphoto1 diode1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {iphoto} {tm1+tshs_open-tref-0.2u} {iphoto} {tm1+tshs_open-tref-0.2u+10n} 0)
 ibias_n vdd ibias_n 1u
 ibias_p ibias_p 0 4u
 xdut col shs shr ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 acquire_column
@@ -82,13 +82,13 @@ vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
 * reference columns, one a row
-xrpix0 rpd0 rst0 rsel0 rcol0 vdd 0 pixel3t
-xrpix1 rpd1 rst1 rsel1 rcol1 vdd 0 pixel3t
-xrpix2 rpd2 rst2 rsel2 rcol2 vdd 0 pixel3t
-xrdiode0 rpd0 0 photodiode
-xrdiode1 rpd1 0 photodiode
-xrdiode2 rpd2 0 photodiode
-irphoto1 rpd1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {iphoto} {tm1+tshs_open-tref-0.2u} {iphoto} {tm1+tshs_open-tref-0.2u+10n} 0)
+xrpix0 rdiode0 rst0 rsel0 rcol0 vdd 0 pixel3t
+xrpix1 rdiode1 rst1 rsel1 rcol1 vdd 0 pixel3t
+xrpix2 rdiode2 rst2 rsel2 rcol2 vdd 0 pixel3t
+xrdiode0 rdiode0 0 photodiode
+xrdiode1 rdiode1 0 photodiode
+xrdiode2 rdiode2 0 photodiode
+irphoto1 rdiode1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {iphoto} {tm1+tshs_open-tref-0.2u} {iphoto} {tm1+tshs_open-tref-0.2u+10n} 0)
 ibias_n0 vdd ribias_n0 1u
 ibias_p0 ribias_p0 0 4u
 ibias_n1 vdd ribias_n1 1u
@@ -99,8 +99,8 @@ xref0 rcol0 rshs0 low ribias_n0 ribias_p0 ref_hi ref_lo rout_sig0 rout_rst0 next
 xref1 rcol1 rshs1 low ribias_n1 ribias_p1 ref_hi ref_lo rout_sig1 rout_rst1 next next_b vdd 0 acquire_column
 xref2 rcol2 rshs2 low ribias_n2 ribias_p2 ref_hi ref_lo rout_sig2 rout_rst2 next next_b vdd 0 acquire_column
 
-.ic v(pd0)={dark_start} v(pd1)={dark_start} v(pd2)={dark_start}
-+ v(rpd0)={dark_start} v(rpd1)={dark_start} v(rpd2)={dark_start}
+.ic v(diode0)={dark_start} v(diode1)={dark_start} v(diode2)={dark_start}
++ v(rdiode0)={dark_start} v(rdiode1)={dark_start} v(rdiode2)={dark_start}
 .tran 1n {t0+6*tl}
 
 * reset-sample references: cores on a buffered copy of the dut column, which leaves the pixel's

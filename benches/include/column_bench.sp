@@ -1,8 +1,8 @@
 * bench parts around one zebcolumn slice
 
 * photodiode junction, 10 x 10 um
-.subckt photodiode pd vss
-xjunction vss pd sky130_fd_pr__photodiode area=100 perim=40
+.subckt photodiode diode vss
+xjunction vss diode sky130_fd_pr__photodiode area=100 perim=40
 .ends
 
 * rest of a 480-row array: off selects and about 0.5 pF of column wire
