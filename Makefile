@@ -20,7 +20,7 @@ VVPS := $(SEQUENCERS:%=build/sequencer/%.vvp)
 WRAPPERS := testmode wake
 WRAPPER_VVPS := $(WRAPPERS:%=build/sequencer/%.vvp)
 
-.PHONY: all netlists lvs-schematic layout layout-png sequencer sequencer-checks synth flow test signoff column check crossings crossings-table mismatch offset_budget model-records datasheet-plots clean
+.PHONY: all netlists lvs-schematic layout layout-png sequencer sequencer-checks synth flow test signoff column check crossings crossings-table mismatch offset_budget model-records datasheet-plots lag clean
 
 all: netlists sequencer lvs-schematic layout
 
@@ -85,9 +85,21 @@ signoff: all
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-check: synth signoff test
+check: synth signoff test lag
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# image lag of the pixel at each corner, printed for the datasheet and judged by no row
+LAG_CORNERS := tt ss_cold ff_hot
+
+lag: all
+	@rm -rf build/lag
+	@mkdir -p build/lag
+	@status=0; for corner in $(LAG_CORNERS); do \
+	  $(SIGNOFF) sim signoff/zebcolumn.toml lag --corner $$corner --samples 0 -j 1 --out build/lag/$$corner \
+	    > build/lag/$$corner.log 2>&1 || status=1; \
+	  grep "^lag $$corner: .*lag_pct=" build/lag/$$corner.log || { cat build/lag/$$corner.log; status=1; }; \
+	done; exit $$status
 
 # corner crossings of the supply and temperature ranges, one nominal run of every bench, outside CI
 CROSSING_CORES ?= 3
