@@ -78,12 +78,22 @@ test:
 column: all
 	$(SIGNOFF) sim signoff/zebcolumn.toml readout --corner tt
 
+# The configurations run side by side, since the drawn core's run leaves most cores idle. A run that
+# leaves no exit status fails.
 signoff: all
+	@rm -rf build/signoff_logs
+	@mkdir -p build/signoff_logs
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  { $(SIGNOFF) run $$config > build/signoff_logs/$$name.log 2>&1; echo $$? > build/signoff_logs/$$name.exit; } & \
+	done; wait
+	@status=0; for log in build/signoff_logs/*.log; do \
+	  name=$$(basename $$log .log); \
+	  echo "== $(SIGNOFF) run signoff/$$name.toml"; \
+	  cat $$log; \
+	  [ "$$(cat build/signoff_logs/$$name.exit 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 check: synth signoff test lag
 	@echo "== open items (signoff/pending)"
@@ -95,9 +105,12 @@ LAG_CORNERS := tt ss_cold ff_hot
 lag: all
 	@rm -rf build/lag
 	@mkdir -p build/lag
+	@for corner in $(LAG_CORNERS); do \
+	  { $(SIGNOFF) sim signoff/zebcolumn.toml lag --corner $$corner --samples 0 -j 1 --out build/lag/$$corner \
+	    > build/lag/$$corner.log 2>&1; echo $$? > build/lag/$$corner.exit; } & \
+	done; wait
 	@status=0; for corner in $(LAG_CORNERS); do \
-	  $(SIGNOFF) sim signoff/zebcolumn.toml lag --corner $$corner --samples 0 -j 1 --out build/lag/$$corner \
-	    > build/lag/$$corner.log 2>&1 || status=1; \
+	  [ "$$(cat build/lag/$$corner.exit 2>/dev/null)" = 0 ] || status=1; \
 	  grep "^lag $$corner: .*lag_pct=" build/lag/$$corner.log || { cat build/lag/$$corner.log; status=1; }; \
 	done; exit $$status
 
