@@ -3,7 +3,7 @@ Model records
 
 These records come from the column model, whose parameters are taken from block runs at each corner
 (the pixel, column load and test levels as schematics, the readout core extracted from its layout).
-They were made by ``make model-records`` at commit f70c599, and this file is written by
+They were made by ``make model-records`` at commit 67ed83a, and this file is written by
 zebcolumn/records.py from those runs. Neither record is part of CI.
 
 Linearity

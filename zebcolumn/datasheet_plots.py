@@ -17,6 +17,10 @@ from zebcolumn.waveform import DoubleSampling, falls, read_clock, read_table
 INL_LINES = list(range(12, 21))
 READOUT_BRIGHT_LINE = 4
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+MARKERS = {"tt": "o", "ss_cold": "s", "ff_hot": "^"}
+
+# the settled value is read just before the opening edge, which already injects charge
+BEFORE_OPENING = 20e-9
 
 
 def folder(runs, corner, bench):
@@ -38,12 +42,12 @@ def settling(runs, commit, output):
     for clock, node, opening, label in ((sampling.signal_clock, "v(out_sig)", line.signal_opening, "signal sample"),
                                         (sampling.reset_clock, "v(out_rst)", line.reset_opening, "reset sample")):
         closing = clock.closed_since(opening)
-        inside = (table.time >= closing) & (table.time <= opening)
-        error = np.abs(table.signal(node)[inside] - table.value_at(node, opening)) * 1e3
+        inside = (table.time >= closing) & (table.time <= opening - BEFORE_OPENING)
+        error = np.abs(table.signal(node)[inside] - table.value_at(node, opening - BEFORE_OPENING)) * 1e3
         axis.semilogy((table.time[inside] - closing) * 1e6, np.maximum(error, 1e-4), label=label)
     axis.axhline(1.0, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("time from switch closing (us)")
-    axis.set_ylabel("distance from final output (mV)")
+    axis.set_ylabel("distance from settled output (mV)")
     axis.set_title(f"Follower outputs in their 1 us windows, bright line, tt ({commit})", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
@@ -61,7 +65,7 @@ def linearity(runs, corners, commit, output):
         inputs, outputs = inputs[order], outputs[order]
         straight = outputs[0] + (outputs[-1] - outputs[0]) * (inputs - inputs[0]) / (inputs[-1] - inputs[0])
         deviation = 100 * (outputs - straight) / (outputs[-1] - outputs[0])
-        axis.plot(inputs * 1e3, deviation, "o", color=COLOURS[corner], label=f"{corner}, transistors")
+        axis.plot(inputs * 1e3, deviation, MARKERS[corner], color=COLOURS[corner], label=f"{corner}, transistors")
 
         run = folder(runs, corner, "model")
         blocks = model.read_blocks(run, temperature(run))
@@ -109,7 +113,7 @@ def test_levels(runs, corners, commit, output):
         vdd = supply(runs, corner, "testmode")
         table = read_table(folder(runs, corner, "testmode") / "testmode_points.dat")
         levels = np.array(measure_levels(table, vdd, "v(shs)", "v(shr)", "v(out_sig)", "v(out_rst)", range(8)))
-        axis.plot(range(8), levels, "o-", color=COLOURS[corner], label=corner)
+        axis.plot(range(8), levels, marker=MARKERS[corner], color=COLOURS[corner], label=corner)
     axis.set_xlabel("tap")
     axis.set_ylabel("double-sampled output (mV)")
     axis.set_title(f"Test levels ({commit})", fontsize=9)

@@ -1,0 +1,433 @@
+zebcolumn datasheet
+===================
+
+zebcolumn is a column read-out for rolling-shutter 3T image sensors in SKY130, for one supply of
+1.62 to 1.98 V and -20 to 85 C. One slice serves one column. The pixel's source follower drives the
+column line against a current-sink load. Two transmission-gate sample-and-holds take the pixel's
+signal level and, after the pixel is reset, its reset level onto 1 pF MIM capacitors. Two PMOS
+source followers, each with its bulk tied to its source, buffer the holds into the next stage. The
+difference of their outputs, out_rst minus out_sig, is the double-sampled output, which removes the
+pixel's and the column's offsets but not the photodiode's reset kT/C. A resistor-string test-level
+generator can drive the column line in place of a pixel, and a SystemVerilog sequencer makes every
+phase from a 50 MHz clock.
+
+The deliverables are the slice (``spice/zebcolumn.spice``) with its leaf cells in ``xschem/``, the
+drawn readout core (``layout/readout_core.tcl``), the reference 3T pixel (``xschem/pixel3t.sch``),
+the sequencer (``rtl/sequencer.sv``) and the column model (``zebcolumn/model.py``).
+
+Pins
+----
+
+.. list-table:: Column slice (zebcolumn)
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Type
+     - Function
+   * - col
+     - analog
+     - Column line. The pixels' row selects and the array's wire connect here.
+   * - shs, shr
+     - input
+     - Signal and reset sample clocks. High tracks, the fall takes the sample.
+   * - pd
+     - input
+     - Power-down of the follower bias. High turns both followers off.
+   * - load_pd
+     - input
+     - Power-down of the column load. High turns the sinks off and steers ibias_n to vss.
+   * - test_en
+     - input
+     - Connects the test-level string to col and its top to ref_hi.
+   * - tap0 to tap7
+     - input
+     - One-hot tap select of the test-level string, tap0 at ref_lo and tap7 at ref_hi.
+   * - ibias_n
+     - bias
+     - Column load reference, 1 uA into the pin. The load sinks five times this from col.
+   * - ibias_p
+     - bias
+     - Follower bias, 4 uA drawn out of the pin. Each follower carries twice this.
+   * - ref_hi, ref_lo
+     - analog
+     - Ends of the test-level string.
+   * - out_sig, out_rst
+     - output
+     - Follower outputs of the signal and reset holds.
+   * - vdd, vss
+     - supply
+     - Supply and ground.
+
+.. list-table:: Reference pixel (pixel3t)
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Type
+     - Function
+   * - diode
+     - analog
+     - Photodiode node, the gate of the source follower. The photodiode itself is a bench model.
+   * - rst
+     - input
+     - Soft reset through an nfet_01v8_lvt to vdd.
+   * - sel
+     - input
+     - Row select between the follower's source and col.
+   * - col
+     - analog
+     - Column line.
+   * - vdd, vss
+     - supply
+     - Supply and ground.
+
+.. list-table:: Sequencer (sequencer)
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port or parameter
+     - Type
+     - Function
+   * - clk
+     - input
+     - 50 MHz clock.
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. Every output is known after reset.
+   * - run
+     - input
+     - Starts reading lines. Once lines run, a change acts only at the end of a line's hold.
+   * - test_mode
+     - input
+     - Reads the eight test levels in place of pixels. A change acts only at the end of a line's hold.
+   * - pd, load_pd, test_en
+     - output
+     - To the slice pins of the same name.
+   * - sel, rst
+     - output
+     - Row selects and row resets, ROWS bits each.
+   * - shs, shr, tap
+     - output
+     - To the slice pins of the same name, tap as eight bits.
+   * - ROWS
+     - parameter
+     - Rows read in turn (default 4).
+   * - GAP_CYCLES, SAMPLE_CYCLES, RESET_CYCLES
+     - parameter
+     - Phase lengths in clock cycles (defaults 2, 50 and 25).
+   * - HOLD_CYCLES
+     - parameter
+     - Hold after the reset sample (default 1000).
+   * - WAKE_CYCLES
+     - parameter
+     - Cycles from a fall of pd or load_pd to the first opening of shs (default 100).
+
+The sequencer's outputs reach the slice and the pixels through sky130_fd_sc_hd buffers.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Value
+     - Note
+   * - Supply vdd
+     - 1.62 to 1.98 V
+     - one supply for the slice, pixels and buffers
+   * - Temperature
+     - -20 to 85 C
+     -
+   * - ibias_n
+     - 1 uA
+     - from an external reference
+   * - ibias_p
+     - 4 uA
+     - from an external reference
+   * - Clock
+     - 50 MHz
+     - 20 ns cycle
+   * - Column load of the array
+     - 479 off row selects and 0.5 pF of wire
+     - 4.8 to 5.4 pF from the model's block run in the CI run of 67ed83a
+   * - Output load
+     - a transmission gate onto 1 pF MIM per output
+     - the next stage, closed during the hold
+   * - Test references
+     - 100 and 190 mV below the dark column level
+     - inside the column's signal range at every corner
+
+A line starts with one clock in which every row select is off. The row select then rises, and one
+clock later the 1 us signal sample (shs) begins. A 40 ns gap, the 0.5 us soft reset, another 40 ns gap
+and the 1 us reset sample (shr) follow. The holds then keep both samples while the next stage reads
+them, with the row still selected so that the column sits at the pixel's reset level. In test mode
+the column load is off, every row select is low, and line k samples tap k on shs and tap 7 on shr, so
+that level k is the output for V(tap7) - V(tap k). Tap k stays on one clock past the opening of shs,
+and one clock with every tap off separates it from tap 7. After any fall of pd or load_pd the first
+shs opens WAKE_CYCLES later.
+
+Electrical characteristics
+--------------------------
+
+Unless noted, figures are from the run of ``.ci/run`` on a clean clone of commit 67ed83a. They are
+simulated with the readout core extracted from its layout (capacitance only) and the pixel, column
+load and test levels on the schematic with estimated wire loads, with the sequencer in the loop where
+the bench has it. ibias_n is 1 uA, ibias_p 4 uA, and each output drives the next stage. The corners
+are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
+and C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 30
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source
+   * - Double-sampled output against its settled value, 1 us windows (mV)
+     - 0.099
+     - 0.099
+     - 0.070
+     - 1.0
+     - transistors, core extracted
+   * - Acquisition error of each sample, 1 us window (mV)
+     - 0.124
+     - 0.090
+     - 0.031
+     - 1.0
+     - transistors, core extracted
+   * - Acquisition error of the core alone (mV)
+     - 0.104
+     - 0.011
+     - 0.035
+     - 1.0
+     - transistors, core extracted
+   * - Droop over a 20 us hold (mV)
+     -
+     -
+     - 0.017
+     - 1.0
+     - transistors, core extracted
+   * - Offset sigma of the double-sampled output, 30 samples (mV)
+     - 1.75
+     -
+     -
+     - 4.0
+     - transistors, core extracted
+   * - INL over 250 mV, share of the range (%)
+     - 0.075
+     - 0.178
+     - 0.028
+     - 0.5
+     - transistors, core extracted
+   * - Wake error, first sample 2 us after pd falls (mV)
+     - 0.0014
+     - 0.0005
+     - 0.212
+     - 1.0
+     - transistors, core extracted
+   * - Wake error, first sample 1 us after pd falls (mV)
+     - 0.014
+     - 0.014
+     - 0.229
+     - 1.0 (stretch)
+     - transistors, core extracted
+   * - Test levels, largest distance from the line through the end levels (mV)
+     - 0.133
+     - 0.141
+     - 0.067
+     - 2.0
+     - transistors, core extracted
+   * - Active power per column (uW)
+     - 46.7
+     -
+     -
+     - 100
+     - transistors, core extracted
+   * - Power-down current per column (nA)
+     -
+     -
+     - 38.5
+     - 100
+     - transistors, core extracted
+   * - Read noise without photodiode reset noise (uV rms)
+     - 171
+     - 141
+     - 207
+     - 300 (stretch)
+     - estimate from .noise, core extracted
+   * - Model against transistors, mid-scale output (mV)
+     - 0.025
+     - 0.021
+     - 0.044
+     - 2.0
+     - model against transistors, core extracted
+   * - Gain, photodiode to double-sampled output
+     - 0.863
+     - 0.851
+     - 0.867
+     -
+     - model
+   * - Pedestal of the signal hold at mid-scale (mV)
+     - -0.50
+     - -0.47
+     - -0.35
+     -
+     - model
+   * - Hold kT/C at the double-sampled output (uV rms)
+     - 87
+     - 76
+     - 101
+     -
+     - model
+   * - Column slew at the bottom of the range (V/us)
+     - 0.81
+     - 0.73
+     - 0.89
+     -
+     - model
+   * - Hold capacitance (pF)
+     - 1.07
+     - 1.21
+     - 0.95
+     -
+     - block run, core extracted
+   * - Sample switch on-resistance at mid-scale (kOhm)
+     - 2.05
+     - 1.48
+     - 2.79
+     -
+     - block run, core extracted
+   * - Column capacitance of a 480-row array (pF)
+     - 5.09
+     - 5.38
+     - 4.76
+     -
+     - block run, schematic
+   * - INL over 256 levels (%)
+     - 0.069
+     - 0.181
+     - 0.208
+     - 0.5
+     - model, ``make model-records`` at 67ed83a
+   * - Sequencer setup slack, worst of slow and fast, 5 % derate (ns)
+     - 9.788
+     -
+     -
+     - at least 0
+     - routed sky130hd layout
+   * - Sequencer hold slack, worst of slow and fast, 5 % derate (ns)
+     - 0.179
+     -
+     -
+     - at least 0
+     - routed sky130hd layout
+   * - Sequencer routing and DRC violations
+     - 0
+     -
+     -
+     - 0
+     - routed sky130hd layout
+
+The model's figures are printed by the ``model`` bench at each corner from block runs of the same
+corner. Its INL over 256 levels agrees with the transistors' nine levels at tt and ss_cold. At ff_hot
+it bows by 0.21 % where the transistors give 0.028 %, over a different part of the transfer (see the
+INL curve below), and the transistor figure is the one judged. The read noise is an estimate from .noise of the tracking state at the next stage's sample,
+taken for two uncorrelated samples, since ngspice has no periodic noise analysis. The sequencer's bench
+(0 failed checks) and reset test (no unknown output in eight parameter sets) pass in the same run.
+
+Image lag of the pixel
+----------------------
+
+The reference 3T pixel has a soft reset, whose level depends on the level that the reset starts
+from. A pixel reset from a bright frame therefore comes back below a dark one, and the next frame
+reads part of that shortfall as signal. This is a property of the pixel, and no row of the
+specification judges it. The ``lag`` bench reads three dark frames, one bright frame with a 250 mV
+photodiode swing and one dark frame, on 4.62 us lines, and gives the dark frame's output after the
+bright one as a share of the bright frame's output, both taken against a pixel that stays dark.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lag (%)
+     - Dark-frame output after the bright one (mV)
+     - Bright-frame output (mV)
+   * - tt
+     - 6.29
+     - 13.2
+     - 209.4
+   * - ss_cold
+     - 4.90
+     - 10.2
+     - 207.4
+   * - ff_hot
+     - 8.00
+     - 16.6
+     - 207.9
+
+These figures are printed by ``make lag`` in the run of ``.ci/run`` on a clean clone of commit 67ed83a
+(reference pixel on the schematic, readout core extracted). In trial runs outside the bench, with one
+to five dark frames ahead of the bright one, the lag grew with their number, since a dark pixel's
+soft-reset level creeps up from frame to frame.
+
+Curves
+------
+
+The curves are drawn by ``make datasheet-plots`` (generator ``zebcolumn/datasheet_plots.py``) from
+runs of the readout, inl, wake, testmode and model benches at three corners at commit 67ed83a, with
+the readout core extracted and the pixel, load and test levels on the schematic. The model curves come
+from the model bench of the same runs.
+
+Each follower output in its 1 us sample window, on the bright line of the readout bench at tt, against
+the value just before its switch opens. The signal sample, which follows the column down from the
+previous line's dark level, is within 1 mV of its settled value about 0.6 us after the switch closes.
+
+.. image:: datasheet_settling.png
+   :alt: follower outputs settling in their sample windows
+
+INL against the photodiode swing, as a share of the output span, for the nine lines of the inl bench
+(transistors) and the model over 256 levels. At ff_hot the photodiodes' dark current adds to every
+line, so the transistors' swings run from about 50 to 300 mV, while the model's run from 0 to 250 mV
+below the dark level. The model's bow at ff_hot lies mostly below 80 mV of swing, where the
+transistor points do not reach.
+
+.. image:: datasheet_inl.png
+   :alt: INL against photodiode swing
+
+Both bias nodes after power-down is released in the wake bench. The dashed line is the first sample's
+opening 2 us after the release.
+
+.. image:: datasheet_wake.png
+   :alt: bias nodes after power-down
+
+The eight test levels of the testmode bench, as double-sampled outputs.
+
+.. image:: datasheet_test_levels.png
+   :alt: test levels
+
+Layout
+------
+
+The readout core (both sample-and-holds, both followers with their current sources, the bias diode and
+the power-down switch) is 80.8 x 93.2 um. The eight 250 fF MIM units of the two holds form a
+common-centroid 2 x 4 array, each follower is split into halves placed A B B A with dummies, the
+current-source units and the bias diode share one common-centroid row, and grounded metal shields
+the hold nodes from each other, the clocks and the outputs. It passes DRC in the Magic and KLayout
+decks and LVS against its schematic.
+
+.. image:: readout_core_layout.png
+   :alt: readout_core layout
+
+Later work
+----------
+
+Two extensions are planned and are not part of this IP. A pinned-photodiode 4T pixel would allow
+true correlated double sampling, which cancels the photodiode's reset noise that this 3T read-out
+keeps. A column single-slope converter would digitise the double-sampled output behind these
+followers.

@@ -10,7 +10,7 @@ makes every phase from a 50 MHz clock.
 
 ```
  pixel3t (bench array)          zebcolumn (one column slice)
- pd -> rst, sf, sel ---- col --+-- column_load   (ibias_n, load_pd)
+ diode -> rst, sf, sel - col --+-- column_load   (ibias_n, load_pd)
                                +-- test_levels   (ref_hi, ref_lo, tap0..tap7, test_en)
                                +-- readout_core
                                      sample_hold (shs) -> pmos_follower -> out_sig
@@ -32,35 +32,44 @@ and passes DRC in the Magic and KLayout decks and LVS.
 
 ## Results
 
-Figures are from the run of `.ci/run` on a clean clone of commit d3b9eb0 (2026-12-25). Rows marked
-extracted simulate the extracted readout_core with the other blocks on the schematic, and the
+Figures are from the run of `.ci/run` on a clean clone of commit 67ed83a (2026-12-25). Rows marked
+core extracted simulate the extracted readout_core with the other blocks on the schematic, and the
 sequencer in d_cosim where the bench has it. Worst is the worst corner of the row's corners.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Worst |
 |---|---|---|---|---|---|---|
-| readout_settling (settle_error_mv) | 1.0 mV | core extracted | 0.116 | 0.095 | 0.075 | 0.116 |
+| readout_settling (settle_error_mv) | 1.0 mV | core extracted | 0.099 | 0.099 | 0.070 | 0.099 |
 | acquisition_error (error_mv) | 1.0 mV | core extracted | 0.124 | 0.090 | 0.031 | 0.124 |
 | droop (droop_mv) | 1.0 mV | core extracted | | | 0.017 | 0.017 |
 | offset_sigma (offset_mv, 30 samples) | 4.0 mV | core extracted | 1.75 | | | 1.75 |
 | inl (inl_pct) | 0.5 % | core extracted | 0.075 | 0.178 | 0.028 | 0.178 |
 | wake_error (error_mv) | 1.0 mV | core extracted | 0.0014 | 0.0005 | 0.212 | 0.212 |
-| test_levels (deviation_mv) | 2.0 mV | core extracted | 0.130 | 0.133 | 0.066 | 0.133 |
+| test_levels (deviation_mv) | 2.0 mV | core extracted | 0.133 | 0.141 | 0.067 | 0.141 |
 | active_power (active_uw) | 100 uW | core extracted | 46.7 | | | 46.7 |
 | powerdown_current (pd_na) | 100 nA | core extracted | | | 38.5 | 38.5 |
 | read_noise (read_noise_uv), stretch | 300 uV | core extracted | 171 | 141 | 207 | 207 |
-| wake_error_1us (error_1us_mv), stretch | 1.0 mV | core extracted | 0.017 | 0.019 | 0.230 | 0.230 |
-| readout_settling_hot_low_supply, ff_hot at 1.62 V | 1.0 mV | core extracted | | | 0.064 | 0.064 |
+| wake_error_1us (error_1us_mv), stretch | 1.0 mV | core extracted | 0.014 | 0.014 | 0.229 | 0.229 |
+| model_agreement (midscale_error_mv) | 2.0 mV | model against core extracted | 0.025 | 0.021 | 0.044 | 0.044 |
+| sequencer_bench (failures) | 0 | RTL | 0 | | | 0 |
+| sequencer_reset (unknown_outputs) | 0 | RTL, 8 parameter sets | 0 | | | 0 |
+| sequencer_setup_slack (setup_slack_ns) | at least 0 ns | routed sky130hd, slow and fast | 9.788 | | | 9.788 |
+| sequencer_hold_slack (hold_slack_ns) | at least 0 ns | routed sky130hd, slow and fast | 0.179 | | | 0.179 |
+| sequencer_route_violations (violations) | 0 | routed sky130hd | 0 | | | 0 |
+| readout_settling_hot_low_supply, ff_hot at 1.62 V | 1.0 mV | core extracted | | | 0.069 | 0.069 |
 | inl_hot_low_supply, ff_hot at 1.62 V | 0.5 % | core extracted | | | 0.021 | 0.021 |
+| inl_fast_hot | 0.5 % | core extracted | | | 0.028 | 0.028 |
 | core_acquisition (core_acquire.error_mv) | 1.0 mV | extracted | 0.104 | 0.011 | 0.035 | 0.104 |
 
 The last row is the drawn core alone (`signoff/readout_core.toml`), driven from the column's own
 pixel, load and array. The two rows at 1.62 V keep in CI the crossing at which readout and inl once
-gave no figure (see the note on the benches that failed hot at low supply).
-
-The behavioural model (model_agreement) and the sequencer's own bench, reset test and flow are not
-built yet. They stand in `signoff/pending` with the faults still to come, the datasheet, the lag
-bench and the over-range pixel, so the run of `signoff/zebcolumn.toml` ends SIGNOFF OPEN and that of
-`signoff/readout_core.toml` ends SIGNOFF PASS.
+gave no figure (see the note on the benches that failed hot at low supply), and inl_fast_hot is the
+ff_hot part of inl alone, at which the planted narrow row select is aimed. The sequencer's slack is
+the worst of its slow and fast corners with a 5 % derate. Both configurations end SIGNOFF PASS, and
+every planted fault is caught (`doc/faults.rst`). The one open item in `signoff/pending` is the over-range pixel, a pixel driven far past the
+signal range, from which the column needs more than the sample window to come back (see the note on
+the over-range pixel). The image lag of the pixel, printed by the same run
+and judged by no row, is 6.29 % at tt, 4.90 % at ss_cold and 8.00 % at ff_hot (core extracted). The
+datasheet is `doc/datasheet.rst`.
 
 Records outside CI, each with its generator and the commits of its runs. The mismatch records ran
 on the core before its hold shielding (see the note on hold-to-hold coupling) and were not run again
@@ -72,6 +81,19 @@ after it. In nominal runs at ff_hot the shielding took the test levels' deviatio
 | every bench once at seven supply, temperature and process crossings | `doc/crossings.rst` | `make crossings` |
 | offset budget by device pair | `doc/offset_budget.rst` | `make offset_budget` |
 | offset with 30 samples at three corners, test levels with 30 samples at tt | `doc/mismatch.rst` | `make mismatch` |
+| linearity of the model over 256 levels and the read-noise budget by source, at three corners | `doc/model_records.rst` | `make model-records` |
+| the datasheet's curves | `doc/datasheet_*.png` | `make datasheet-plots` |
+
+## Model
+
+`zebcolumn/model.py` computes the double-sampled output of a line from the column's equations:
+column slew at I/C_column and the pixel follower's settling into the column, acquisition through the
+switch as e^(-Ts/(R_on C_H)), the pedestal as injected charge over C_H, droop as leakage over C_H, hold
+kT/C, and the transfer of the pixel and of each follower. Every parameter comes from block runs at
+the same corner, made by the command bench `model` (`zebcolumn/model_bench.py` with the decks in
+`benches/model/`) on the extracted core and the schematic pixel and load. The same bench runs the whole
+column with its sequencer on a mid-scale line and prints the model's output against the transistors'
+(model_agreement), then the model's own figures under names that start with `model_`.
 
 ## Use
 
@@ -81,12 +103,12 @@ printed by
     make column
 
 The whole of CI (netlists, sequencer builds, synthesis check, `signoff run` on every configuration
-in `signoff/`, the pytest tests and the open items) is run by
+in `signoff/`, the pytest tests, the lag bench at three corners and the open items) is run by
 
     .ci/run
 
-It took 1981 s on 8 cores in the run above, while the crossings and the mismatch records ran on
-five of those cores, and it passes with an empty HOME.
+It took 1675 s on 8 cores in the run above, with nothing else running, and it passes with an empty
+HOME.
 
 The core's GDS is written to `build/layout/readout_core.gds` by `make layout`, and its picture in
 `doc/` by `make layout-png`. No GDS or extraction is committed.
@@ -105,13 +127,23 @@ about 50 minutes on 2 cores and are kept outside CI, are made by
     make offset_budget
     make mismatch
 
+The model's records (linearity over 256 levels and the read-noise budget, about 10 minutes on 3
+cores), the datasheet's curves (about 12 minutes on 6 cores), the sequencer's flow alone and its
+logic checks alone are made by
+
+    make model-records
+    make datasheet-plots
+    make flow
+    make sequencer-checks
+
 ## Tools
 
 The project needs `signoff`, which judges every row of the specification from the benches. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim,
 xschem, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout (for the core's layout,
-DRC, LVS and picture), the sky130A PDK under PDK_ROOT, and Python 3 with the packages in
-`requirements.txt`.
+DRC, LVS and picture), OpenROAD with the OpenROAD flow scripts in FLOW_HOME (for the sequencer's
+flow), the sky130A PDK under PDK_ROOT, and Python 3 with the packages in `requirements.txt`. The
+datasheet's curves also need the packages in `doc/requirements.txt`.
 
 ## Layout of the sources
 
@@ -121,9 +153,10 @@ DRC, LVS and picture), the sky130A PDK under PDK_ROOT, and Python 3 with the pac
 | `spice/` | readout_core and the zebcolumn slice |
 | `layout/` | the readout_core layout script and the script that draws its picture |
 | `rtl/` | the sequencer |
-| `benches/` | one ngspice deck for each row, bench includes and sequencer wrappers |
-| `zebcolumn/` | measurement scripts used by the benches, with tests in `tests/` |
+| `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
+| `benches/` | one ngspice deck for each row, the model's decks, bench includes, and the sequencer's wrappers, self-checking bench and reset test |
+| `zebcolumn/` | the column model, its bench and records, measurement scripts used by the benches and the datasheet's curve generator, with tests in `tests/` |
 | `signoff/` | configurations of the column and the drawn core, the locked limits and the open items |
 | `crossings/` | configuration of the crossings and the generator of their table |
 | `mismatch/` | decks and configuration of the offset budget and the mismatch records, and the record generator |
-| `doc/` | the design review table, a note on each design failure met, the offset budget and the mismatch records |
+| `doc/` | the datasheet, the design review table, the planted faults, a note on each design failure met, the offset budget, the model and mismatch records |
