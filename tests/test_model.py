@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from zebcolumn import model
+from zebcolumn import model, model_bench
 from zebcolumn.waveform import MeasurementError
 
 KT_300 = 1.380649e-23 * 300.15
@@ -185,3 +185,10 @@ def test_level_outside_the_runs_fails(blocks):
 def test_main_refuses_a_missing_line(blocks, capsys):
     assert model.main([str(blocks), "--temperature", "27"]) == 1
     assert "midscale_line.txt" in capsys.readouterr().err
+
+
+def test_deck_errors_catch_a_failed_measure():
+    lines = ["block tau_signal 0.3 1e-09", " meas tran signal_after find v(xsignal.hold_s) at=4.2e-05 failed!",
+             "Error: no such vector", "charge_signal = -2.1e-14"]
+    assert model_bench.deck_errors(lines) == lines[1:3]
+    assert model_bench.deck_errors(lines[:1] + lines[3:]) == []

@@ -68,7 +68,7 @@ def linearity(runs, corners, commit, output):
         axis.plot(inputs * 1e3, deviation, MARKERS[corner], color=COLOURS[corner], label=f"{corner}, transistors")
 
         run = folder(runs, corner, "model")
-        blocks = model.read_blocks(run, temperature(run))
+        blocks = model.read_blocks(run, model.header_temperature(run))
         timing, line = model.read_line(run)
         swings, _, curve = model.Model(blocks).linearity(
             line["reset_diode"], timing, line["line_start_column"], line["previous_signal_column"],
@@ -80,10 +80,6 @@ def linearity(runs, corners, commit, output):
     axis.legend(fontsize=7, ncol=2)
     axis.grid(True, alpha=0.3)
     save(figure, output / "datasheet_inl.png")
-
-
-def temperature(run):
-    return float(re.search(r"^\.temp\s+(\S+)", (run / "header.spice").read_text(), re.M).group(1))
 
 
 def wake(runs, corners, commit, output):

@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -344,6 +345,19 @@ class Model:
             "hold_leakage_pa": 1e12 * hold.leakage(level),
             "column_capacitance_pf": 1e12 * blocks.column_capacitance,
         }
+
+
+def header_temperature(directory):
+    """Temperature of a run, from the .temp line of the header that signoff wrote into its folder."""
+    path = Path(directory) / "header.spice"
+    try:
+        header = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror or error}") from None
+    match = re.search(r"^\.temp\s+(\S+)", header, re.M)
+    if not match:
+        raise MeasurementError(f"{path}: no .temp line")
+    return float(match.group(1))
 
 
 def read_line(directory):

@@ -1,5 +1,3 @@
-"""Block runs and the mid-scale line for the column model, run by signoff as a command bench."""
-
 import argparse
 import os
 import re
@@ -60,13 +58,19 @@ def simulate(run_dir: Path, root: Path, name: str, substitutions: dict):
     (run_dir / f"{name}.txt").write_text("\n".join(results) + "\n")
 
 
+def deck_errors(lines):
+    # a failed measure keeps its old value, which a later pass of a loop would echo as its own
+    return [line for line in lines
+            if re.match(r"\s*(error|.*\berror:)", line, re.I) or line.rstrip().endswith("failed!")]
+
+
 def run_deck(run_dir: Path, deck: Path) -> list[str]:
     log = deck.with_suffix(".log")
     with log.open("w") as output:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
     lines = log.read_text().splitlines()
-    errors = [line for line in lines if re.match(r"\s*(error|.*\berror:)", line, re.I)]
+    errors = deck_errors(lines)
     if status != 0 or errors:
         raise SimulationError(f"{deck.name} failed (exit {status}): {errors[:3]}")
     return [line.split(None, 1)[1] for line in lines if line.startswith("block ")]

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from zebcolumn.model import Model, read_blocks, read_line
+from zebcolumn.model import Model, header_temperature, read_blocks, read_line
 from zebcolumn.waveform import MeasurementError
 
 LEVELS = 256
@@ -27,21 +27,13 @@ def bench_figures(log, bench, corner):
     raise MeasurementError(f"no figures of {bench} at {corner} in the run log")
 
 
-def temperature(log, folder):
-    header = (folder / "header.spice").read_text() if (folder / "header.spice").exists() else ""
-    match = re.search(r"^\.temp\s+(\S+)", header, re.M)
-    if not match:
-        raise MeasurementError(f"{folder}: no .temp in header.spice")
-    return float(match.group(1))
-
-
 def corner_record(runs, corner):
     log_path = Path(runs) / f"{corner}.log"
     if not log_path.exists():
         raise MeasurementError(f"no run log {log_path}")
     log = log_path.read_text()
     folder = run_folder(runs, corner)
-    model = Model(read_blocks(folder, temperature(log, folder)))
+    model = Model(read_blocks(folder, header_temperature(folder)))
     timing, line = read_line(folder)
     swings, outputs, deviation = model.linearity(line["reset_diode"], timing, line["line_start_column"],
                                                  line["previous_signal_column"], line["previous_reset_column"],
