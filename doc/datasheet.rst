@@ -337,9 +337,11 @@ and C).
 The model's figures are printed by the ``model`` bench at each corner from block runs of the same
 corner. Its INL over 256 levels agrees with the transistors' nine levels at tt and ss_cold. At ff_hot
 it bows by 0.21 % where the transistors give 0.028 %, over a different part of the transfer (see the
-INL curve below), and the transistor figure is the one judged. The read noise is an estimate from .noise of the tracking state at the next stage's sample,
-taken for two uncorrelated samples, since ngspice has no periodic noise analysis. The sequencer's bench
-(0 failed checks) and reset test (no unknown output in eight parameter sets) pass in the same run.
+INL curve below), and the transistor figure is the one judged.
+
+The read noise is an estimate from .noise of the tracking state at the next stage's sample, taken for
+two uncorrelated samples, since ngspice has no periodic noise analysis. The sequencer's bench (0 failed
+checks) and reset test (no unknown output in eight parameter sets) pass in the same run.
 
 Image lag of the pixel
 ----------------------
