@@ -79,18 +79,14 @@ column: all
 	$(SIGNOFF) sim signoff/zebcolumn.toml readout --corner tt
 
 # The configurations run side by side, since the drawn core's run leaves most cores idle. A run that
-# leaves no exit status fails. signoff queues its runs in the order of the rows, which puts the long
-# runs of the project's own rows last, so it gets a few more jobs than cores to start them sooner.
-SIGNOFF_JOBS ?= 12
-
+# leaves no exit status fails.
 signoff: all
 	@rm -rf build/signoff_logs
 	@mkdir -p build/signoff_logs
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
-	  { $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/signoff_logs/$$name.log 2>&1; \
-	    echo $$? > build/signoff_logs/$$name.exit; } & \
+	  { $(SIGNOFF) run $$config > build/signoff_logs/$$name.log 2>&1; echo $$? > build/signoff_logs/$$name.exit; } & \
 	done; wait
 	@status=0; for log in build/signoff_logs/*.log; do \
 	  name=$$(basename $$log .log); \
