@@ -108,7 +108,7 @@ in `signoff/`, the pytest tests, the lag bench at three corners and the open ite
     .ci/run
 
 It took 1675 s on 8 cores in the run above, with nothing else running, and it passes with an empty
-HOME.
+HOME. Later runs on clean clones took 1844 s (54db0af) and 1575 s (1bbb14f), with the same figures.
 
 The core's GDS is written to `build/layout/readout_core.gds` by `make layout`, and its picture in
 `doc/` by `make layout-png`. No GDS or extraction is committed.
