@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 from matplotlib import pyplot as plt  # noqa: E402
 
 from zebcolumn import model
+from zebcolumn import inl
 from zebcolumn.inl import line_points
 from zebcolumn.testlevels import measure_levels
 from zebcolumn.waveform import DoubleSampling, falls, read_clock, read_table
@@ -61,10 +62,8 @@ def linearity(runs, corners, commit, output):
         table = read_table(folder(runs, corner, "inl") / "inl_points.dat")
         diodes = [f"v(diode{index})" for index in range(len(INL_LINES))]
         inputs, outputs = line_points(table, vdd, "v(shs)", "v(shr)", "v(out_sig)", "v(out_rst)", diodes, INL_LINES)
-        order = np.argsort(inputs)
-        inputs, outputs = inputs[order], outputs[order]
-        straight = outputs[0] + (outputs[-1] - outputs[0]) * (inputs - inputs[0]) / (inputs[-1] - inputs[0])
-        deviation = 100 * (outputs - straight) / (outputs[-1] - outputs[0])
+        result = inl.linearity(inputs, outputs)
+        deviation = 100 * np.array(result.deviations_mv) / result.output_span_mv
         axis.plot(inputs * 1e3, deviation, MARKERS[corner], color=COLOURS[corner], label=f"{corner}, transistors")
 
         run = folder(runs, corner, "model")

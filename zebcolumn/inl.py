@@ -15,6 +15,7 @@ class Linearity:
     inl_pct: float
     gain: float
     deviations_mv: list
+    output_span_mv: float
 
 
 def line_points(
@@ -64,6 +65,7 @@ def linearity(inputs, outputs, signal_range=0.25):
         inl_pct=float(np.abs(deviations).max() / output_span * 100),
         gain=float(gain),
         deviations_mv=[float(deviation * 1e3) for deviation in deviations],
+        output_span_mv=float(output_span * 1e3),
     )
 
 

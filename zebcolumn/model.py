@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from zebcolumn import inl
 from zebcolumn.waveform import MeasurementError, read_table
 
 BOLTZMANN = 1.380649e-23
@@ -312,9 +313,8 @@ class Model:
         swings = np.linspace(0, SIGNAL_RANGE, count)
         outputs = np.array([self.double_sampled(dark_diode - swing, dark_diode, timing, start_column, previous_signal,
                                                 previous_reset) for swing in swings])
-        line = outputs[0] + (outputs[-1] - outputs[0]) * swings / SIGNAL_RANGE
-        deviation = 100 * (outputs - line) / (outputs[-1] - outputs[0])
-        return swings, outputs, deviation
+        result = inl.linearity(swings, outputs, SIGNAL_RANGE)
+        return swings, outputs, 100 * np.array(result.deviations_mv) / result.output_span_mv
 
     def noise_budget(self, dark_diode):
         """rms noise of each source at the double-sampled output, V, at mid-scale."""
