@@ -92,6 +92,16 @@ module sequencer_case #(
     plan_rst[here]     = reset ? want_sel : '0;
   endtask
 
+  // cycles of one phase, from n on
+  task automatic plan_phase(inout int n, input int count, input logic [ROWS-1:0] want_sel,
+                            input logic [7:0] want_tap, input logic reset, input logic signal,
+                            input logic reference);
+    repeat (count) begin
+      plan(n, want_sel, want_tap, reset, signal, reference);
+      n++;
+    end
+  endtask
+
   task automatic plan_line(input int start);
     logic [ROWS-1:0] row_select;
     logic [7:0]      level_tap, top_tap;
@@ -102,39 +112,17 @@ module sequencer_case #(
     top_tap    = mode == TEST ? 8'h80 : 8'h00;
     n          = start;
 
-    repeat (GAP_CYCLES) begin
-      plan(n, row_select, level_tap, 0, 0, 0);
-      n++;
-    end
-    repeat (SAMPLE_CYCLES) begin
-      plan(n, row_select, level_tap, 0, 1, 0);
-      n++;
-    end
+    plan_phase(n, GAP_CYCLES, row_select, level_tap, 0, 0, 0);
+    plan_phase(n, SAMPLE_CYCLES, row_select, level_tap, 0, 1, 0);
 
     // the level's tap is held for one cycle after shs opens
-    plan(n, row_select, level_tap, 0, 0, 0);
-    n++;
-    repeat (GAP_CYCLES - 1) begin
-      plan(n, row_select, top_tap, 0, 0, 0);
-      n++;
-    end
+    plan_phase(n, 1, row_select, level_tap, 0, 0, 0);
+    plan_phase(n, GAP_CYCLES - 1, row_select, top_tap, 0, 0, 0);
 
-    repeat (RESET_CYCLES) begin
-      plan(n, row_select, top_tap, mode == NORMAL, 0, 0);
-      n++;
-    end
-    repeat (GAP_CYCLES) begin
-      plan(n, row_select, top_tap, 0, 0, 0);
-      n++;
-    end
-    repeat (SAMPLE_CYCLES) begin
-      plan(n, row_select, top_tap, 0, 0, 1);
-      n++;
-    end
-    repeat (HOLD_CYCLES) begin
-      plan(n, row_select, top_tap, 0, 0, 0);
-      n++;
-    end
+    plan_phase(n, RESET_CYCLES, row_select, top_tap, mode == NORMAL, 0, 0);
+    plan_phase(n, GAP_CYCLES, row_select, top_tap, 0, 0, 0);
+    plan_phase(n, SAMPLE_CYCLES, row_select, top_tap, 0, 0, 1);
+    plan_phase(n, HOLD_CYCLES, row_select, top_tap, 0, 0, 0);
   endtask
 
   // run and test_mode are read only at the end of a line, or every cycle while idle
