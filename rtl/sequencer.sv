@@ -18,6 +18,7 @@ module sequencer #(
   output logic [ROWS-1:0] rst,
   output logic            shs,
   output logic            shr,
+  output logic            ae_en,
   output logic            test_en,
   output logic [7:0]      tap
 );
@@ -29,6 +30,7 @@ module sequencer #(
   localparam int RST_OFF     = RST_ON + RESET_CYCLES;
   localparam int SHR_ON      = RST_OFF + GAP_CYCLES;
   localparam int SHR_OFF     = SHR_ON + SAMPLE_CYCLES;
+  localparam int CLAMP_OFF   = SHR_OFF + 1;
   localparam int LINE_CYCLES = SHR_OFF + HOLD_CYCLES;
 
   // tap k stays one cycle past the opening of shs, then tap 7 takes over
@@ -54,7 +56,7 @@ module sequencer #(
   logic                   start;
 
   logic            pd_next, load_pd_next, test_next;
-  logic            shs_next, shr_next;
+  logic            shs_next, shr_next, ae_en_next;
   logic [ROWS-1:0] sel_next, rst_next;
   logic [7:0]      tap_next;
 
@@ -139,6 +141,7 @@ module sequencer #(
   always_comb begin
     shs_next = 1'b0;
     shr_next = 1'b0;
+    ae_en_next = 1'b0;
     sel_next = '0;
     rst_next = '0;
     tap_next = '0;
@@ -157,6 +160,9 @@ module sequencer #(
           sel_next = sel_next & sel;
         if (count_next >= COUNT_WIDTH'(RST_ON) && count_next < COUNT_WIDTH'(RST_OFF))
           rst_next = sel_next;
+
+        // The clamp lets go one cycle after shr opens, never on the edge that takes the reset sample.
+        ae_en_next = count_next >= COUNT_WIDTH'(RST_ON) && count_next < COUNT_WIDTH'(CLAMP_OFF);
       end
     end
   end
@@ -171,6 +177,7 @@ module sequencer #(
       test_en <= 1'b0;
       shs     <= 1'b0;
       shr     <= 1'b0;
+      ae_en   <= 1'b0;
       sel     <= '0;
       rst     <= '0;
       tap     <= '0;
@@ -183,6 +190,7 @@ module sequencer #(
       test_en <= test_next;
       shs     <= shs_next;
       shr     <= shr_next;
+      ae_en   <= ae_en_next;
       sel     <= sel_next;
       rst     <= rst_next;
       tap     <= tap_next;

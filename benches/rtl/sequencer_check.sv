@@ -22,7 +22,7 @@ module sequencer_case #(
 
   logic            clk = 1'b0;
   logic            rst_n, run, test_mode;
-  logic            pd, load_pd, shs, shr, test_en;
+  logic            pd, load_pd, shs, shr, ae_en, test_en;
   logic [ROWS-1:0] sel, rst;
   logic [7:0]      tap;
 
@@ -46,6 +46,7 @@ module sequencer_case #(
     .rst(rst),
     .shs(shs),
     .shr(shr),
+    .ae_en(ae_en),
     .test_en(test_en),
     .tap(tap)
   );
@@ -69,13 +70,13 @@ module sequencer_case #(
   int              decision, row, level;
   int              power_from, load_from;
   logic            plan_pd [DEPTH], plan_load_pd [DEPTH], plan_test_en [DEPTH];
-  logic            plan_shs [DEPTH], plan_shr [DEPTH];
+  logic            plan_shs [DEPTH], plan_shr [DEPTH], plan_ae_en [DEPTH];
   logic [ROWS-1:0] plan_sel [DEPTH], plan_rst [DEPTH], slot_sel [DEPTH];
   logic [7:0]      plan_tap [DEPTH], slot_tap [DEPTH];
 
   // A row or tap that is not already on waits one cycle at the start of its slot.
   task automatic plan(input int n, input logic [ROWS-1:0] want_sel, input logic [7:0] want_tap,
-                      input logic reset, input logic signal, input logic reference);
+                      input logic reset, input logic signal, input logic reference, input logic clamp);
     int here, previous;
     here   = n % DEPTH;
     previous = (n + DEPTH - 1) % DEPTH;
@@ -85,6 +86,7 @@ module sequencer_case #(
     plan_test_en[here] = mode == TEST;
     plan_shs[here]     = signal;
     plan_shr[here]     = reference;
+    plan_ae_en[here]   = clamp;
     slot_sel[here]     = want_sel;
     slot_tap[here]     = want_tap;
     plan_sel[here]     = want_sel == slot_sel[previous] ? want_sel : want_sel & plan_sel[previous];
@@ -95,9 +97,9 @@ module sequencer_case #(
   // cycles of one phase, from n on
   task automatic plan_phase(inout int n, input int count, input logic [ROWS-1:0] want_sel,
                             input logic [7:0] want_tap, input logic reset, input logic signal,
-                            input logic reference);
+                            input logic reference, input logic clamp);
     repeat (count) begin
-      plan(n, want_sel, want_tap, reset, signal, reference);
+      plan(n, want_sel, want_tap, reset, signal, reference, clamp);
       n++;
     end
   endtask
@@ -105,24 +107,28 @@ module sequencer_case #(
   task automatic plan_line(input int start);
     logic [ROWS-1:0] row_select;
     logic [7:0]      level_tap, top_tap;
+    logic            clamp;
     int              n;
 
     row_select = mode == NORMAL ? 1 << row : 0;
     level_tap  = mode == TEST ? 1 << level : 0;
     top_tap    = mode == TEST ? 8'h80 : 8'h00;
+    clamp      = mode == NORMAL;
     n          = start;
 
-    plan_phase(n, GAP_CYCLES, row_select, level_tap, 0, 0, 0);
-    plan_phase(n, SAMPLE_CYCLES, row_select, level_tap, 0, 1, 0);
+    plan_phase(n, GAP_CYCLES, row_select, level_tap, 0, 0, 0, 0);
+    plan_phase(n, SAMPLE_CYCLES, row_select, level_tap, 0, 1, 0, 0);
 
     // the level's tap is held for one cycle after shs opens
-    plan_phase(n, 1, row_select, level_tap, 0, 0, 0);
-    plan_phase(n, GAP_CYCLES - 1, row_select, top_tap, 0, 0, 0);
+    plan_phase(n, 1, row_select, level_tap, 0, 0, 0, 0);
+    plan_phase(n, GAP_CYCLES - 1, row_select, top_tap, 0, 0, 0, 0);
 
-    plan_phase(n, RESET_CYCLES, row_select, top_tap, mode == NORMAL, 0, 0);
-    plan_phase(n, GAP_CYCLES, row_select, top_tap, 0, 0, 0);
-    plan_phase(n, SAMPLE_CYCLES, row_select, top_tap, 0, 0, 1);
-    plan_phase(n, HOLD_CYCLES, row_select, top_tap, 0, 0, 0);
+    // the clamp holds from the row reset to one cycle after shr opens
+    plan_phase(n, RESET_CYCLES, row_select, top_tap, mode == NORMAL, 0, 0, clamp);
+    plan_phase(n, GAP_CYCLES, row_select, top_tap, 0, 0, 0, clamp);
+    plan_phase(n, SAMPLE_CYCLES, row_select, top_tap, 0, 0, 1, clamp);
+    plan_phase(n, 1, row_select, top_tap, 0, 0, 0, clamp);
+    plan_phase(n, HOLD_CYCLES - 1, row_select, top_tap, 0, 0, 0, 0);
   endtask
 
   // run and test_mode are read only at the end of a line, or every cycle while idle
@@ -133,7 +139,7 @@ module sequencer_case #(
       mode       = IDLE;
       power_from = NEVER;
       load_from  = NEVER;
-      plan(now, '0, '0, 0, 0, 0);
+      plan(now, '0, '0, 0, 0, 0, 0);
       decision = now + 1;
     end else begin
       start = now;
@@ -159,7 +165,7 @@ module sequencer_case #(
       end
 
       for (int n = now; n < start; n++)
-        plan(n, '0, '0, 0, 0, 0);
+        plan(n, '0, '0, 0, 0, 0, 0);
       plan_line(start);
       decision = start + LINE_CYCLES;
     end
@@ -180,7 +186,7 @@ module sequencer_case #(
         plan_sel[n] = '0;
         plan_tap[n] = '0;
       end
-      plan(0, '0, '0, 0, 0, 0);
+      plan(0, '0, '0, 0, 0, 0, 0);
     end else begin
       now++;
       if (now == decision)
@@ -207,6 +213,7 @@ module sequencer_case #(
       expect_value("rst", rst, plan_rst[here]);
       expect_value("shs", shs, plan_shs[here]);
       expect_value("shr", shr, plan_shr[here]);
+      expect_value("ae_en", ae_en, plan_ae_en[here]);
       expect_value("test_en", test_en, plan_test_en[here]);
       expect_value("tap", tap, plan_tap[here]);
       compared++;
@@ -215,14 +222,16 @@ module sequencer_case #(
 
   // rules of the phases, each checked on its own
   logic [ROWS+7:0] drive, drive_before, drive_hold;
-  logic            pd_before, load_pd_before, shs_before, shr_before, test_en_before, rst_any_before;
+  logic            pd_before, load_pd_before, shs_before, shr_before, ae_en_before, test_en_before;
+  logic            rst_any_before;
   logic [ROWS-1:0] sel_signal;
   logic [7:0]      tap_signal;
   int              pd_release, load_release, hold_end, last_fall;
-  int              shs_rise, shr_rise, rst_rise;
+  int              shs_rise, shr_rise, rst_rise, shr_fall;
   int              next_row, next_level, last_row, last_level;
 
   int lines = 0, row_wraps = 0, level_wraps = 0, power_wakes = 0, load_wakes = 0, stops = 0;
+  int clamps = 0;
   logic [7:0] levels_seen = '0;
 
   assign drive = {sel, tap};
@@ -233,6 +242,7 @@ module sequencer_case #(
     load_pd_before = load_pd;
     shs_before     = shs;
     shr_before     = shr;
+    ae_en_before   = ae_en;
     test_en_before = test_en;
     rst_any_before = |rst;
     pd_release     = NEVER;
@@ -242,6 +252,7 @@ module sequencer_case #(
     shs_rise       = NEVER;
     shr_rise       = NEVER;
     rst_rise       = NEVER;
+    shr_fall       = NEVER;
     next_row       = 0;
     next_level     = 0;
     last_row       = -1;
@@ -294,6 +305,22 @@ module sequencer_case #(
         fail($sformatf("rst high for %0d cycles", now - rst_rise));
       if ((!shs && shs_before) || (!shr && shr_before) || (!(|rst) && rst_any_before))
         last_fall = now;
+
+      // clamp window and exclusions
+      if (ae_en && (shs || test_en || pd))
+        fail($sformatf("ae_en high with shs %b, test_en %b and pd %b", shs, test_en, pd));
+      if (!shr && shr_before)
+        shr_fall = now;
+      if (ae_en != ae_en_before && !shr && shr_before)
+        fail("ae_en moves on the edge that opens shr");
+      if (ae_en && !ae_en_before && !(|rst && !rst_any_before))
+        fail("ae_en rises away from the rise of rst");
+      if (!ae_en && ae_en_before) begin
+        if (now != shr_fall + 1)
+          fail($sformatf("ae_en falls %0d cycles after shr opens", now - shr_fall));
+        else
+          clamps++;
+      end
 
       // wake delay after every release of pd and load_pd
       if (pd_before && !pd)
@@ -378,6 +405,7 @@ module sequencer_case #(
       load_pd_before = load_pd;
       shs_before     = shs;
       shr_before     = shr;
+      ae_en_before   = ae_en;
       test_en_before = test_en;
       rst_any_before = |rst;
     end
@@ -554,6 +582,7 @@ module sequencer_case #(
     require(power_wakes, 3, "wakes after pd");
     require(load_wakes, 3, "wakes after load_pd");
     require(stops, 3, "stops");
+    require(clamps, ROWS + 8, "clamp releases");
     require(changes, ROWS + 16, "changes of run and test_mode within a line");
     if (reports > REPORTS)
       $display("%0s: %0d more failed checks", NAME, reports - REPORTS);

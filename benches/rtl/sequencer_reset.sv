@@ -3,7 +3,7 @@
 module output_watch #(
   parameter     NAME  = "",
   parameter int ROWS  = 1,
-  parameter int WIDTH = 2 * ROWS + 13
+  parameter int WIDTH = 2 * ROWS + 14
 ) (
   input  logic             clk,
   input  logic             checking,
@@ -40,36 +40,36 @@ module sequencer_reset;
   // builds of the analog benches, the wrappers as the benches load them
   sequencer #(.ROWS(3), .HOLD_CYCLES(100), .WAKE_CYCLES(100)) readout (
     .clk(clk), .rst_n(rst_n), .run(run), .test_mode(test_mode),
-    .pd(), .load_pd(), .sel(), .rst(), .shs(), .shr(), .test_en(), .tap()
+    .pd(), .load_pd(), .sel(), .rst(), .shs(), .shr(), .ae_en(), .test_en(), .tap()
   );
 
   sequencer #(.ROWS(12), .HOLD_CYCLES(100), .WAKE_CYCLES(100)) inl12 (
     .clk(clk), .rst_n(rst_n), .run(run), .test_mode(test_mode),
-    .pd(), .load_pd(), .sel(), .rst(), .shs(), .shr(), .test_en(), .tap()
+    .pd(), .load_pd(), .sel(), .rst(), .shs(), .shr(), .ae_en(), .test_en(), .tap()
   );
 
   sequencer #(.ROWS(1), .HOLD_CYCLES(100), .WAKE_CYCLES(100)) power (
     .clk(clk), .rst_n(rst_n), .run(run), .test_mode(test_mode),
-    .pd(), .load_pd(), .sel(), .rst(), .shs(), .shr(), .test_en(), .tap()
+    .pd(), .load_pd(), .sel(), .rst(), .shs(), .shr(), .ae_en(), .test_en(), .tap()
   );
 
   testmode_bench testmode (
     .clk(clk), .rst_n(rst_n), .run(run), .test_mode(test_mode), .reference_run(run),
-    .pd(), .load_pd(), .sel(), .rst(), .shs(), .shr(), .test_en(), .tap(),
+    .pd(), .load_pd(), .sel(), .rst(), .shs(), .shr(), .ae_en(), .test_en(), .tap(),
     .reference_pd(), .reference_load_pd(), .reference_sel(), .reference_rst(), .reference_shs(),
-    .reference_shr()
+    .reference_shr(), .reference_ae_en()
   );
 
   wake_bench wake (
     .clk(clk), .rst_n(rst_n), .run_2us(run), .run_1us(run), .run_reference(run),
-    .pd_2us(), .load_pd_2us(), .sel_2us(), .rst_2us(), .shs_2us(), .shr_2us(),
-    .pd_1us(), .load_pd_1us(), .sel_1us(), .rst_1us(), .shs_1us(), .shr_1us(),
+    .pd_2us(), .load_pd_2us(), .sel_2us(), .rst_2us(), .shs_2us(), .shr_2us(), .ae_en_2us(),
+    .pd_1us(), .load_pd_1us(), .sel_1us(), .rst_1us(), .shs_1us(), .shr_1us(), .ae_en_1us(),
     .pd_reference(), .load_pd_reference(), .sel_reference(), .rst_reference(), .shs_reference(),
-    .shr_reference()
+    .shr_reference(), .ae_en_reference()
   );
 
   // every output port of every sequencer, including those the wrappers leave open
-  `define OUTPUTS(s) {s.pd, s.load_pd, s.sel, s.rst, s.shs, s.shr, s.test_en, s.tap}
+  `define OUTPUTS(s) {s.pd, s.load_pd, s.sel, s.rst, s.shs, s.shr, s.ae_en, s.test_en, s.tap}
 
   localparam int WATCHES = 8;
 

@@ -12,6 +12,7 @@ module testmode_bench (
   output logic       rst,
   output logic       shs,
   output logic       shr,
+  output logic       ae_en,
   output logic       test_en,
   output logic [7:0] tap,
   output logic       reference_pd,
@@ -19,7 +20,8 @@ module testmode_bench (
   output logic       reference_sel,
   output logic       reference_rst,
   output logic       reference_shs,
-  output logic       reference_shr
+  output logic       reference_shr,
+  output logic       reference_ae_en
 );
 
   // column under test: test lines first, then one normal line
@@ -38,6 +40,7 @@ module testmode_bench (
     .rst(rst),
     .shs(shs),
     .shr(shr),
+    .ae_en(ae_en),
     .test_en(test_en),
     .tap(tap)
   );
@@ -58,6 +61,7 @@ module testmode_bench (
     .rst(reference_rst),
     .shs(reference_shs),
     .shr(reference_shr),
+    .ae_en(reference_ae_en),
     .test_en(),
     .tap()
   );

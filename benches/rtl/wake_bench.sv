@@ -12,18 +12,21 @@ module wake_bench (
   output logic rst_2us,
   output logic shs_2us,
   output logic shr_2us,
+  output logic ae_en_2us,
   output logic pd_1us,
   output logic load_pd_1us,
   output logic sel_1us,
   output logic rst_1us,
   output logic shs_1us,
   output logic shr_1us,
+  output logic ae_en_1us,
   output logic pd_reference,
   output logic load_pd_reference,
   output logic sel_reference,
   output logic rst_reference,
   output logic shs_reference,
-  output logic shr_reference
+  output logic shr_reference,
+  output logic ae_en_reference
 );
 
   sequencer #(
@@ -41,6 +44,7 @@ module wake_bench (
     .rst      (rst_2us),
     .shs      (shs_2us),
     .shr      (shr_2us),
+    .ae_en    (ae_en_2us),
     .test_en  (),
     .tap      ()
   );
@@ -60,6 +64,7 @@ module wake_bench (
     .rst      (rst_1us),
     .shs      (shs_1us),
     .shr      (shr_1us),
+    .ae_en    (ae_en_1us),
     .test_en  (),
     .tap      ()
   );
@@ -79,6 +84,7 @@ module wake_bench (
     .rst      (rst_reference),
     .shs      (shs_reference),
     .shr      (shr_reference),
+    .ae_en    (ae_en_reference),
     .test_en  (),
     .tap      ()
   );
