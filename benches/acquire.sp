@@ -4,12 +4,15 @@
 .include $ROOT/benches/include/column_bench.sp
 
 * the column under test, a whole slice
-.subckt acquire_column col shs shr ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd vss
-xcolumn col shs shr vss vss vss vss vss vss vss vss vss vss vss ibias_n ibias_p ref_hi ref_lo out_sig out_rst
-+ next next_b vdd vss column_bench
+.subckt acquire_column col shs shr ae_en ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd vss
+xcolumn col shs shr vss vss vss ae_en vss vss vss vss vss vss vss vss
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd vss column_bench
 .ends
 
 .include $ROOT/benches/include/acquire_lines.sp
+
+* clamp level of the array
+xclamp vclamp vdd 0 array_clamp
 
 .control
 set num_threads=1

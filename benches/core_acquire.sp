@@ -7,7 +7,7 @@
 .include $ROOT/benches/include/column_bench.sp
 
 * the core driven by the column's own parts: pixels, load and array, with the next stage as its load
-.subckt acquire_column col shs shr ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd vss
+.subckt acquire_column col shs shr ae_en ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd vss
 xload col ibias_n vss vdd vss column_load
 xarray col vss array_stub
 xcore col shs shr ibias_p vss out_sig out_rst vdd vss readout_core

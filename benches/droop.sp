@@ -6,6 +6,7 @@
 * line timing
 .param tl=4.62u t0=0.1u tr=0.2n
 .param tshs=40n tshs_open=1.04u trst=1.08u trst_end=1.58u tshr=1.62u tshr_open=2.62u tnext=0.2u
+.param tae_end={tshr_open+20n}
 .param iphoto=1.8n texpose=5.5u thold=20u
 * Every photodiode starts below its reset level, so an unmeasured reset at the run's own corner sets it.
 .param dark_start={vdd-0.6}
@@ -23,6 +24,8 @@ vsel sel_in 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {t0+tl} {vdd} {t0+tl+tr} 0
 + {t1} 0 {t1+tr} {vdd})
 vrst rst_in 0 pwl(0 0 {t0+trst} 0 {t0+trst+tr} {vdd} {t0+trst_end} {vdd} {t0+trst_end+tr} 0
 + {t1+trst} 0 {t1+trst+tr} {vdd} {t1+trst_end} {vdd} {t1+trst_end+tr} 0)
+vae_en ae_en_in 0 pwl(0 0 {t0+trst} 0 {t0+trst+tr} {vdd} {t0+tae_end} {vdd} {t0+tae_end+tr} 0
++ {t1+trst} 0 {t1+trst+tr} {vdd} {t1+tae_end} {vdd} {t1+tae_end+tr} 0)
 vshs shs_in 0 pwl(0 0 {t0+tshs} 0 {t0+tshs+tr} {vdd} {t0+tshs_open} {vdd} {t0+tshs_open+tr} 0
 + {t1+tshs} 0 {t1+tshs+tr} {vdd} {t1+tshs_open} {vdd} {t1+tshs_open+tr} 0)
 vshr shr_in 0 pwl(0 0 {t0+tshr} 0 {t0+tshr+tr} {vdd} {t0+tshr_open} {vdd} {t0+tshr_open+tr} 0
@@ -32,6 +35,7 @@ vnext next_in 0 pwl(0 0 {t0+tshr_open+tnext} 0 {t0+tshr_open+tnext+tr} {vdd} {t0
 + {t1+tshr_open+tnext+1.6u} {vdd} {t1+tshr_open+tnext+1.6u+tr} 0)
 xbsel sel_in 0 0 vdd_dig vdd_dig sel sky130_fd_sc_hd__buf_2
 xbrst rst_in 0 0 vdd_dig vdd_dig rst sky130_fd_sc_hd__buf_2
+xbae_en ae_en_in 0 0 vdd_dig vdd_dig ae_en sky130_fd_sc_hd__buf_2
 xbshs shs_in 0 0 vdd_dig vdd_dig shs sky130_fd_sc_hd__buf_2
 xbshr shr_in 0 0 vdd_dig vdd_dig shr sky130_fd_sc_hd__buf_2
 xbnext next_in 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
@@ -45,7 +49,11 @@ iphoto diode 0 pwl(0 0 {tphoto} 0 {tphoto+10n} {iphoto} {tphoto+texpose} {iphoto
 * column
 ibias_n vdd ibias_n 1u
 ibias_p ibias_p 0 4u
-xdut col shs shr low low low low low low low low low low low ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 column_bench
+xdut col shs shr low low low ae_en low low low low low low low low
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 column_bench
+* clamp level of the array
+xclamp vclamp vdd 0 array_clamp
+
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 

@@ -35,7 +35,7 @@ xrun run d_run control_input
 xtest low d_test_mode control_input
 aseq [d_clk d_rst_n d_run d_test_mode]
 + [d_pd d_load_pd d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
-+  d_rst11 d_rst10 d_rst9 d_rst8 d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_shs d_shr d_test_en
++  d_rst11 d_rst10 d_rst9 d_rst8 d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_shs d_shr d_ae_en d_test_en
 +  d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0] sequencer_inl
 xbpd d_pd pd vdd_dig 0 phase_buffer
 xbload_pd d_load_pd load_pd vdd_dig 0 phase_buffer
@@ -65,6 +65,7 @@ xbrst10 d_rst10 rst10 vdd_dig 0 phase_buffer
 xbrst11 d_rst11 rst11 vdd_dig 0 phase_buffer
 xbshs d_shs shs vdd_dig 0 phase_buffer
 xbshr d_shr shr vdd_dig 0 phase_buffer
+xbae_en d_ae_en ae_en vdd_dig 0 phase_buffer
 xbtest_en d_test_en test_en vdd_dig 0 phase_buffer
 xbtap0 d_tap0 tap0 vdd_dig 0 phase_buffer
 xbtap1 d_tap1 tap1 vdd_dig 0 phase_buffer
@@ -81,6 +82,9 @@ xbnext next_in 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
 xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 
 * test references, unused in normal lines
+* clamp level of the array
+xclamp vclamp vdd 0 array_clamp
+
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
@@ -137,8 +141,8 @@ xlight8 diode8 0 photocurrent start={t0+8*tl+trst_end+tstart} current={8*istep}
 * dut column
 ibias_n vdd ibias_n 1u
 ibias_p ibias_p 0 4u
-xdut col shs shr pd load_pd test_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 column_bench
+xdut col shs shr pd load_pd test_en ae_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 column_bench
 
 * follower current source replica, drain held at the reset output
 xreplica1 replica ibias_p vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

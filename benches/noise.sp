@@ -41,7 +41,11 @@ ireplica_load replica_col 0 5u
 * column
 ibias_n vdd ibias_n 1u
 ibias_p ibias_p 0 4u
-xdut col shs shr low low low low low low low low low low low ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 column_bench
+xdut col shs shr low low low low low low low low low low low low
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 column_bench
+* clamp level of the array
+xclamp vclamp vdd 0 array_clamp
+
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 

@@ -32,7 +32,7 @@ xrst_n rst_n d_rst_n control_input
 xrun run d_run control_input
 xtest low d_test_mode control_input
 aseq [d_clk d_rst_n d_run d_test_mode]
-+ [d_pd d_load_pd d_sel2 d_sel1 d_sel0 d_rst2 d_rst1 d_rst0 d_shs d_shr d_test_en
++ [d_pd d_load_pd d_sel2 d_sel1 d_sel0 d_rst2 d_rst1 d_rst0 d_shs d_shr d_ae_en d_test_en
 +  d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0] sequencer_readout
 xbpd d_pd pd vdd_dig 0 phase_buffer
 xbload_pd d_load_pd load_pd vdd_dig 0 phase_buffer
@@ -44,6 +44,7 @@ xbrst1 d_rst1 rst1 vdd_dig 0 phase_buffer
 xbrst2 d_rst2 rst2 vdd_dig 0 phase_buffer
 xbshs d_shs shs vdd_dig 0 phase_buffer
 xbshr d_shr shr vdd_dig 0 phase_buffer
+xbae_en d_ae_en ae_en vdd_dig 0 phase_buffer
 xbtest_en d_test_en test_en vdd_dig 0 phase_buffer
 xbtap0 d_tap0 tap0 vdd_dig 0 phase_buffer
 xbtap1 d_tap1 tap1 vdd_dig 0 phase_buffer
@@ -60,6 +61,9 @@ xbnext next_in 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
 xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 
 * test references, unused in normal lines
+* clamp level of the array
+xclamp vclamp vdd 0 array_clamp
+
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
@@ -74,8 +78,8 @@ iphoto1 diode1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {ipho
 + {tm1+tshs_open-tref-0.2u} {iphoto} {tm1+tshs_open-tref-0.2u+10n} 0)
 ibias_n vdd ibias_n 1u
 ibias_p ibias_p 0 4u
-xdut col shs shr pd load_pd test_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 column_bench
+xdut col shs shr pd load_pd test_en ae_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 column_bench
 
 * signal-sample references: column k holds a copy of row k, selected and sampling tref before the dut opens
 vwin0 win0_in 0 pwl(0 0 {tm0+tshs_open-tref-40n} 0 {tm0+tshs_open-tref-40n+tr} {vdd} {tm0+tshs_open+0.5u} {vdd} {tm0+tshs_open+0.5u+tr} 0)
@@ -107,12 +111,12 @@ ibias_n1 vdd ribias_n1 1u
 ibias_p1 ribias_p1 0 4u
 ibias_n2 vdd ribias_n2 1u
 ibias_p2 ribias_p2 0 4u
-xref0 rcol0 rshs0 low pd load_pd low low low low low low low low low
-+ ribias_n0 ribias_p0 ref_hi ref_lo rout_sig0 rout_rst0 next next_b vdd 0 column_bench
-xref1 rcol1 rshs1 low pd load_pd low low low low low low low low low
-+ ribias_n1 ribias_p1 ref_hi ref_lo rout_sig1 rout_rst1 next next_b vdd 0 column_bench
-xref2 rcol2 rshs2 low pd load_pd low low low low low low low low low
-+ ribias_n2 ribias_p2 ref_hi ref_lo rout_sig2 rout_rst2 next next_b vdd 0 column_bench
+xref0 rcol0 rshs0 low pd load_pd low ae_en low low low low low low low low
++ ribias_n0 ribias_p0 ref_hi ref_lo vclamp rout_sig0 rout_rst0 next next_b vdd 0 column_bench
+xref1 rcol1 rshs1 low pd load_pd low ae_en low low low low low low low low
++ ribias_n1 ribias_p1 ref_hi ref_lo vclamp rout_sig1 rout_rst1 next next_b vdd 0 column_bench
+xref2 rcol2 rshs2 low pd load_pd low ae_en low low low low low low low low
++ ribias_n2 ribias_p2 ref_hi ref_lo vclamp rout_sig2 rout_rst2 next next_b vdd 0 column_bench
 
 * reset-sample references: cores on a buffered copy of the dut column, which leaves the pixel's
 * reset undisturbed, since a hold closed across the soft reset would load it

@@ -1,10 +1,11 @@
 * zebcolumn: one column slice
 
-.subckt zebcolumn col shs shr pd load_pd test_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ ibias_n ibias_p ref_hi ref_lo out_sig out_rst vdd vss
+.subckt zebcolumn col shs shr pd load_pd test_en ae_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst vdd vss
 xload col ibias_n load_pd vdd vss column_load
 xlevels ref_hi ref_lo tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 test_en col vdd vss test_levels
 xcore col shs shr ibias_p pd out_sig out_rst vdd vss readout_core
+xclamp ae_en vclamp col vdd vss eclipse_clamp
 
 * estimated wire loads of the slice, a 20 um column pitch and about 0.2 fF/um of metal 2
 * tap and enable lines cross the slice; the mirror gate and bias lines run down the load's five sinks
@@ -17,6 +18,8 @@ cwire_tap5 tap5 vss 6f
 cwire_tap6 tap6 vss 6f
 cwire_tap7 tap7 vss 6f
 cwire_test_en test_en vss 6f
+cwire_ae_en ae_en vss 6f
+cwire_vclamp vclamp vss 6f
 cwire_ref_hi ref_hi vss 6f
 cwire_ref_lo ref_lo vss 6f
 cwire_mirror ibias_n vss 20f

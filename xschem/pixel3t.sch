@@ -6,8 +6,8 @@ S {}
 E {}
 T {reset lvt 1/0.15 for a soft reset} 50 40 0 0 0.25 0.25 {}
 T {dark column stays 0.40 to 0.58 V at ss cold} 50 65 0 0 0.25 0.25 {}
-T {follower lvt 10/0.5 nf 2} 460 110 0 0 0.25 0.25 {}
-T {dark column at least 0.40 V at ss cold, 5 uA} 460 135 0 0 0.25 0.25 {}
+T {follower lvt 20/0.5 nf 4} 460 110 0 0 0.25 0.25 {}
+T {dark column near 0.45 V at ss cold, 5 uA, leaving the clamp its window} 460 135 0 0 0.25 0.25 {}
 T {select 8/0.15 nf 2, drop nearly flat over the signal range at ff hot (inl)} 460 265 0 0 0.25 0.25 {}
 N -120 -120 20 -120 {lab=vdd}
 N 20 -120 20 -30 {lab=vdd}
@@ -30,9 +30,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 140 0 0 {name=follower
-W=10
+W=20
 L=0.5
-nf=2
+nf=4
 model=nfet_01v8_lvt
 spiceprefix=X
 }

@@ -1,6 +1,7 @@
 * line timing, 2 us hold
 .param tl=4.62u t0=2u tr=0.2n
 .param tshs=40n tshs_open=1.04u trst=1.08u trst_end=1.58u tshr=1.62u tshr_open=2.62u
+.param tae_end={tshr_open+20n}
 .param tref=6u
 
 * Every photodiode starts below its reset level, so the first-pass reset at the run's own corner sets it.
@@ -25,6 +26,7 @@ vrst1 rst1_in 0 pwl(0 0 {t0+tl+trst} 0 {t0+tl+trst+tr} {vdd} {t0+tl+trst_end} {v
 + {t0+4*tl+trst} 0 {t0+4*tl+trst+tr} {vdd} {t0+4*tl+trst_end} {vdd} {t0+4*tl+trst_end+tr} 0)
 vrst2 rst2_in 0 pwl(0 0 {t0+2*tl+trst} 0 {t0+2*tl+trst+tr} {vdd} {t0+2*tl+trst_end} {vdd} {t0+2*tl+trst_end+tr} 0
 + {t0+5*tl+trst} 0 {t0+5*tl+trst+tr} {vdd} {t0+5*tl+trst_end} {vdd} {t0+5*tl+trst_end+tr} 0)
+vae_en ae_en_in 0 pulse(0 {vdd} {t0+trst} {tr} {tr} {tae_end-trst} {tl})
 vshs shs_in 0 pulse(0 {vdd} {t0+tshs} {tr} {tr} {tshs_open-tshs} {tl})
 vshr shr_in 0 pulse(0 {vdd} {t0+tshr} {tr} {tr} {tshr_open-tshr} {tl})
 vnext next_in 0 pulse(0 {vdd} {t0+tshr_open+0.2u} {tr} {tr} 1.6u {tl})
@@ -54,6 +56,7 @@ xbsel2 sel2_in 0 0 vdd_dig vdd_dig sel2 sky130_fd_sc_hd__buf_2
 xbrst0 rst0_in 0 0 vdd_dig vdd_dig rst0 sky130_fd_sc_hd__buf_2
 xbrst1 rst1_in 0 0 vdd_dig vdd_dig rst1 sky130_fd_sc_hd__buf_2
 xbrst2 rst2_in 0 0 vdd_dig vdd_dig rst2 sky130_fd_sc_hd__buf_2
+xbae_en ae_en_in 0 0 vdd_dig vdd_dig ae_en sky130_fd_sc_hd__buf_2
 xbshs shs_in 0 0 vdd_dig vdd_dig shs sky130_fd_sc_hd__buf_2
 xbshr shr_in 0 0 vdd_dig vdd_dig shr sky130_fd_sc_hd__buf_2
 xbnext next_in 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
@@ -77,7 +80,7 @@ xdiode2 diode2 0 photodiode
 iphoto1 diode1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {iphoto} {tm1+tshs_open-tref-0.2u} {iphoto} {tm1+tshs_open-tref-0.2u+10n} 0)
 ibias_n vdd ibias_n 1u
 ibias_p ibias_p 0 4u
-xdut col shs shr ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 acquire_column
+xdut col shs shr ae_en ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 acquire_column
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
@@ -95,9 +98,9 @@ ibias_n1 vdd ribias_n1 1u
 ibias_p1 ribias_p1 0 4u
 ibias_n2 vdd ribias_n2 1u
 ibias_p2 ribias_p2 0 4u
-xref0 rcol0 rshs0 low ribias_n0 ribias_p0 ref_hi ref_lo rout_sig0 rout_rst0 next next_b vdd 0 acquire_column
-xref1 rcol1 rshs1 low ribias_n1 ribias_p1 ref_hi ref_lo rout_sig1 rout_rst1 next next_b vdd 0 acquire_column
-xref2 rcol2 rshs2 low ribias_n2 ribias_p2 ref_hi ref_lo rout_sig2 rout_rst2 next next_b vdd 0 acquire_column
+xref0 rcol0 rshs0 low ae_en ribias_n0 ribias_p0 ref_hi ref_lo vclamp rout_sig0 rout_rst0 next next_b vdd 0 acquire_column
+xref1 rcol1 rshs1 low ae_en ribias_n1 ribias_p1 ref_hi ref_lo vclamp rout_sig1 rout_rst1 next next_b vdd 0 acquire_column
+xref2 rcol2 rshs2 low ae_en ribias_n2 ribias_p2 ref_hi ref_lo vclamp rout_sig2 rout_rst2 next next_b vdd 0 acquire_column
 
 .ic v(diode0)={dark_start} v(diode1)={dark_start} v(diode2)={dark_start}
 + v(rdiode0)={dark_start} v(rdiode1)={dark_start} v(rdiode2)={dark_start}

@@ -14,6 +14,9 @@
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd}
 vlow low 0 0
+* clamp level of the array
+xclamp vclamp vdd 0 array_clamp
+
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
@@ -25,8 +28,8 @@ ipush 0 col 0
 ibias_n vdd ibias_n 1u
 ibias_p ibias_p 0 4u
 xpix diode low sel col drain 0 pixel3t
-xcolumn col low low low low low low low low low low low low low ibias_n ibias_p ref_hi ref_lo out_sig out_rst
-+ low low vdd 0 column_bench
+xcolumn col low low low low low low low low low low low low low low
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst low low vdd 0 column_bench
 
 * a second column with its load off and no pixel selected, stepped for its capacitance
 vforce forced 0 dc 0.4 pwl(0 0.4 {tstep} 0.4 {tstep+2n} {0.4+step})
@@ -34,8 +37,8 @@ ibias_n_off vdd ibias_n_off 1u
 ibias_p_off ibias_p_off 0 4u
 xpix_off diode_off low low forced vdd 0 pixel3t
 vdiode_off diode_off 0 {vdd-0.5}
-xcolumn_off forced low low low vdd low low low low low low low low low ibias_n_off ibias_p_off ref_hi ref_lo
-+ out_sig_off out_rst_off low low vdd 0 column_bench
+xcolumn_off forced low low low vdd low low low low low low low low low low
++ ibias_n_off ibias_p_off ref_hi ref_lo vclamp out_sig_off out_rst_off low low vdd 0 column_bench
 
 .control
 set num_threads=1

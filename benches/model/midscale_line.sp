@@ -33,7 +33,7 @@ xrst_n rst_n d_rst_n control_input
 xrun run d_run control_input
 xtest low d_test_mode control_input
 aseq [d_clk d_rst_n d_run d_test_mode]
-+ [d_pd d_load_pd d_sel2 d_sel1 d_sel0 d_rst2 d_rst1 d_rst0 d_shs d_shr d_test_en
++ [d_pd d_load_pd d_sel2 d_sel1 d_sel0 d_rst2 d_rst1 d_rst0 d_shs d_shr d_ae_en d_test_en
 +  d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0] sequencer_readout
 xbpd d_pd pd vdd_dig 0 phase_buffer
 xbload_pd d_load_pd load_pd vdd_dig 0 phase_buffer
@@ -45,6 +45,7 @@ xbrst1 d_rst1 rst1 vdd_dig 0 phase_buffer
 xbrst2 d_rst2 rst2 vdd_dig 0 phase_buffer
 xbshs d_shs shs vdd_dig 0 phase_buffer
 xbshr d_shr shr vdd_dig 0 phase_buffer
+xbae_en d_ae_en ae_en vdd_dig 0 phase_buffer
 xbtest_en d_test_en test_en vdd_dig 0 phase_buffer
 xbtap0 d_tap0 tap0 vdd_dig 0 phase_buffer
 xbtap1 d_tap1 tap1 vdd_dig 0 phase_buffer
@@ -61,6 +62,9 @@ xbnext next_in 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
 xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 
 * test references, unused in normal lines
+* clamp level of the array
+xclamp vclamp vdd 0 array_clamp
+
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
@@ -74,8 +78,8 @@ xdiode2 diode2 0 photodiode
 iphoto1 diode1 0 pwl(0 0 {t0+tl+1.68u} 0 {t0+tl+1.68u+10n} {iphoto} {tm1-0.2u} {iphoto} {tm1-0.2u+10n} 0)
 ibias_n vdd ibias_n 1u
 ibias_p ibias_p 0 4u
-xdut col shs shr pd load_pd test_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 column_bench
+xdut col shs shr pd load_pd test_en ae_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 column_bench
 
 .ic v(diode0)={dark_start} v(diode1)={dark_start} v(diode2)={dark_start}
 .tran 1n {tm1+tread+0.1u}

@@ -1,0 +1,162 @@
+* eclipse: a pixel lit through its line and a saturated pixel, each beside a full-scale one, and the line after
+.include $ROOT/spice/zebcolumn.spice
+.include $ROOT/spice/readout_core.spice
+.include $ROOT/benches/include/column_bench.sp
+
+* line timing of the sequencer, 2 us hold
+.param tl=4.62u t0=0.1u tr=0.2n
+.param tshs=40n tshs_open=1.04u trst=1.08u trst_end=1.58u tshr=1.62u tshr_open=2.62u read=0.1u
+.param tae_end={tshr_open+20n}
+.csparam t0={t0}
+.csparam tl={tl}
+.csparam tshs_open={tshs_open}
+.csparam tshr_open={tshr_open}
+.csparam read={read}
+
+* Rows 0, 1 and 2 are read twice, the first pass unmeasured. In the second pass row 1 is the pixel under
+* test and row 2 is a dark pixel read right after it. Each column carries its own three pixels with the
+* same history but for row 1: lit through its whole line at 100 nA (eclipsed), full scale in its frame
+* and dark in its line (full_scale, the normal line and the full-scale reference), or driven far past
+* the range in its frame and dark in its line (saturated).
+.param dark_start={vdd-0.6}
+.param full_scale_current=1.0n saturating_current=20n eclipse_current=100n
+.param tlit={t0+tl+trst_end+0.1u} tdark={t0+4*tl-0.2u} teclipse_end={t0+4*tl+tshr_open+0.1u}
+
+vdd vdd 0 {vdd}
+vdig vdd_dig 0 {vdd}
+vlow low 0 0
+
+* phases
+vsel0 sel0_in 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {t0+tl} {vdd} {t0+tl+tr} 0
++ {t0+3*tl} 0 {t0+3*tl+tr} {vdd} {t0+4*tl} {vdd} {t0+4*tl+tr} 0)
+vsel1 sel1_in 0 pwl(0 0 {t0+tl} 0 {t0+tl+tr} {vdd} {t0+2*tl} {vdd} {t0+2*tl+tr} 0
++ {t0+4*tl} 0 {t0+4*tl+tr} {vdd} {t0+5*tl} {vdd} {t0+5*tl+tr} 0)
+vsel2 sel2_in 0 pwl(0 0 {t0+2*tl} 0 {t0+2*tl+tr} {vdd} {t0+3*tl} {vdd} {t0+3*tl+tr} 0
++ {t0+5*tl} 0 {t0+5*tl+tr} {vdd})
+vrst0 rst0_in 0 pwl(0 0 {t0+trst} 0 {t0+trst+tr} {vdd} {t0+trst_end} {vdd} {t0+trst_end+tr} 0
++ {t0+3*tl+trst} 0 {t0+3*tl+trst+tr} {vdd} {t0+3*tl+trst_end} {vdd} {t0+3*tl+trst_end+tr} 0)
+vrst1 rst1_in 0 pwl(0 0 {t0+tl+trst} 0 {t0+tl+trst+tr} {vdd} {t0+tl+trst_end} {vdd} {t0+tl+trst_end+tr} 0
++ {t0+4*tl+trst} 0 {t0+4*tl+trst+tr} {vdd} {t0+4*tl+trst_end} {vdd} {t0+4*tl+trst_end+tr} 0)
+vrst2 rst2_in 0 pwl(0 0 {t0+2*tl+trst} 0 {t0+2*tl+trst+tr} {vdd} {t0+2*tl+trst_end} {vdd} {t0+2*tl+trst_end+tr} 0
++ {t0+5*tl+trst} 0 {t0+5*tl+trst+tr} {vdd} {t0+5*tl+trst_end} {vdd} {t0+5*tl+trst_end+tr} 0)
+vae_en ae_en_in 0 pulse(0 {vdd} {t0+trst} {tr} {tr} {tae_end-trst} {tl})
+vshs shs_in 0 pulse(0 {vdd} {t0+tshs} {tr} {tr} {tshs_open-tshs} {tl})
+vshr shr_in 0 pulse(0 {vdd} {t0+tshr} {tr} {tr} {tshr_open-tshr} {tl})
+vnext next_in 0 pulse(0 {vdd} {t0+tshr_open+0.2u} {tr} {tr} 1.6u {tl})
+xbsel0 sel0_in 0 0 vdd_dig vdd_dig sel0 sky130_fd_sc_hd__buf_2
+xbsel1 sel1_in 0 0 vdd_dig vdd_dig sel1 sky130_fd_sc_hd__buf_2
+xbsel2 sel2_in 0 0 vdd_dig vdd_dig sel2 sky130_fd_sc_hd__buf_2
+xbrst0 rst0_in 0 0 vdd_dig vdd_dig rst0 sky130_fd_sc_hd__buf_2
+xbrst1 rst1_in 0 0 vdd_dig vdd_dig rst1 sky130_fd_sc_hd__buf_2
+xbrst2 rst2_in 0 0 vdd_dig vdd_dig rst2 sky130_fd_sc_hd__buf_2
+xbae_en ae_en_in 0 0 vdd_dig vdd_dig ae_en sky130_fd_sc_hd__buf_2
+xbshs shs_in 0 0 vdd_dig vdd_dig shs sky130_fd_sc_hd__buf_2
+xbshr shr_in 0 0 vdd_dig vdd_dig shr sky130_fd_sc_hd__buf_2
+xbnext next_in 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
+xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
+
+* test references, unused in normal lines
+vref_hi ref_hi 0 0.7
+vref_lo ref_lo 0 0.5
+
+* clamp level of the array
+xclamp vclamp vdd 0 array_clamp
+
+* one column with its three pixels; the drain of row 1 is brought out for its current
+.subckt eclipse_column out_sig out_rst diode1 drain1 col sel0 sel1 sel2 rst0 rst1 rst2 shs shr ae_en vclamp
++ ref_hi ref_lo next next_b vdd vss
+xpix0 diode0 rst0 sel0 col vdd vss pixel3t
+xpix1 diode1 rst1 sel1 col drain1 vss pixel3t
+xpix2 diode2 rst2 sel2 col vdd vss pixel3t
+xdiode0 diode0 vss photodiode
+xdiode1 diode1 vss photodiode
+xdiode2 diode2 vss photodiode
+ibias_n vdd ibias_n 1u
+ibias_p ibias_p vss 4u
+xcolumn col shs shr vss vss vss ae_en vss vss vss vss vss vss vss vss
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd vss column_bench
+.ends
+
+vdrain_eclipsed vdd drain_eclipsed 0
+vdrain_full_scale vdd drain_full_scale 0
+vdrain_saturated vdd drain_saturated 0
+xeclipsed out_sig_eclipsed out_rst_eclipsed diode_eclipsed drain_eclipsed col_eclipsed sel0 sel1 sel2 rst0 rst1 rst2
++ shs shr ae_en vclamp ref_hi ref_lo next next_b vdd 0 eclipse_column
+xfull_scale out_sig_full_scale out_rst_full_scale diode_full_scale drain_full_scale col_full_scale sel0 sel1 sel2
++ rst0 rst1 rst2 shs shr ae_en vclamp ref_hi ref_lo next next_b vdd 0 eclipse_column
+xsaturated out_sig_saturated out_rst_saturated diode_saturated drain_saturated col_saturated sel0 sel1 sel2
++ rst0 rst1 rst2 shs shr ae_en vclamp ref_hi ref_lo next next_b vdd 0 eclipse_column
+
+* light on row 1 after its first-pass reset
+* The kit photodiode model stops converging once forward biased by a few hundred millivolts, so the
+* light fades out over the last 100 mV above ground, where a real junction would take it in forward
+* conduction. The follower is off there either way.
+.subckt light diode vss start=0 stop=1 current=0
+vshape shape vss pwl(0 0 {start} 0 {start+10n} 1 {stop} 1 {stop+10n} 0)
+bflow diode vss i={current}*v(shape,vss)*0.5*(1+tanh((v(diode,vss)-0.05)/0.02))
+.ends
+xlight_eclipsed diode_eclipsed 0 light start={tlit} stop={teclipse_end} current={eclipse_current}
+xlight_full_scale diode_full_scale 0 light start={tlit} stop={tdark} current={full_scale_current}
+xlight_saturated diode_saturated 0 light start={tlit} stop={tdark} current={saturating_current}
+
+.ic v(xeclipsed.diode0)={dark_start} v(diode_eclipsed)={dark_start} v(xeclipsed.diode2)={dark_start}
++ v(xfull_scale.diode0)={dark_start} v(diode_full_scale)={dark_start} v(xfull_scale.diode2)={dark_start}
++ v(xsaturated.diode0)={dark_start} v(diode_saturated)={dark_start} v(xsaturated.diode2)={dark_start}
+.tran 1n {t0+5*tl+tshr_open+0.2u}
+
+.control
+set num_threads=1
+save v(out_sig_eclipsed) v(out_rst_eclipsed) v(out_sig_full_scale) v(out_rst_full_scale)
++ v(out_sig_saturated) v(out_rst_saturated) v(diode_full_scale) v(col_eclipsed) v(col_full_scale)
++ i(vdrain_full_scale) @m.xfull_scale.xcolumn.xslice.xclamp.xclamp.msky130_fd_pr__nfet_01v8_lvt[id]
+run
+
+* double-sampled outputs of row 1 and of row 2 after it, read in the hold
+let test_read = t0 + 4*tl + tshr_open + read
+let next_read = t0 + 5*tl + tshr_open + read
+let eclipsed = v(out_rst_eclipsed) - v(out_sig_eclipsed)
+let full_scale = v(out_rst_full_scale) - v(out_sig_full_scale)
+let saturated = v(out_rst_saturated) - v(out_sig_saturated)
+meas tran eclipsed_v find eclipsed at=$&test_read
+meas tran saturated_v find saturated at=$&test_read
+meas tran full_scale_v find full_scale at=$&test_read
+meas tran after_eclipsed_v find eclipsed at=$&next_read
+meas tran after_saturated_v find saturated at=$&next_read
+meas tran after_full_scale_v find full_scale at=$&next_read
+
+* full-scale output, the full-scale pixel's output taken to a 250 mV photodiode swing
+let signal_open = t0 + 4*tl + tshs_open
+let reset_open = t0 + 4*tl + tshr_open
+meas tran swing_signal_v find v(diode_full_scale) at=$&signal_open
+meas tran swing_reset_v find v(diode_full_scale) at=$&reset_open
+let swing_mv = 1e3*(swing_reset_v - swing_signal_v)
+let full_scale_output_mv = 1e3*full_scale_v*250/swing_mv
+let eclipsed_mv = 1e3*eclipsed_v
+let saturated_mv = 1e3*saturated_v
+let smaller_mv = eclipsed_mv
+if saturated_mv < smaller_mv
+  let smaller_mv = saturated_mv
+end
+let eclipse_ratio = smaller_mv/full_scale_output_mv
+print swing_mv full_scale_output_mv eclipsed_mv saturated_mv eclipse_ratio
+
+* the line after, against the same line after the full-scale one
+let after_eclipsed_mv = 1e3*abs(after_eclipsed_v - after_full_scale_v)
+let after_saturated_only_mv = 1e3*abs(after_saturated_v - after_full_scale_v)
+let after_saturated_mv = after_eclipsed_mv
+if after_saturated_only_mv > after_saturated_mv
+  let after_saturated_mv = after_saturated_only_mv
+end
+print after_eclipsed_mv after_saturated_only_mv after_saturated_mv
+
+* clamp share of the load at the reset sample after the full-scale frame, the lowest normal reset level
+let clamp = @m.xfull_scale.xcolumn.xslice.xclamp.xclamp.msky130_fd_pr__nfet_01v8_lvt[id]
+let pixel = i(vdrain_full_scale)
+let share = 100*clamp/(clamp + pixel)
+let clamp_current = 1e9*clamp
+meas tran clamp_na find clamp_current at=$&reset_open
+meas tran clamp_pct find share at=$&reset_open
+meas tran reset_column_v find v(col_full_scale) at=$&reset_open
+meas tran signal_column_eclipsed_v find v(col_eclipsed) at=$&signal_open
+.endc
+.end
