@@ -7,7 +7,7 @@
 .param tl=4.62u t0=0.1u tr=0.2n
 .param tshs=40n tshs_open=1.04u trst=1.08u trst_end=1.58u tshr=1.62u tshr_open=2.62u tnext=0.2u
 .param tae_end={tshr_open+20n}
-.param iphoto=1.8n texpose=5.5u thold=20u
+.param iphoto=2.2n texpose=5.5u thold=20u
 * Every photodiode starts below its reset level, so an unmeasured reset at the run's own corner sets it.
 .param dark_start={vdd-0.6}
 .param tphoto={t0+trst_end+0.1u} t1={tphoto+texpose+0.2u}

@@ -12,7 +12,7 @@
 * One step of photocurrent gives about 31 mV of probed swing at tt. The soft reset takes back less of
 * it when hot, about 11.4 mV/pA at 85 C against 9.6 mV/pA at -20 C and little change with supply, so the
 * step falls 0.165 %/C to keep the span near 250 mV at every corner and crossing.
-.param istep=24p
+.param istep=31p
 .param bright=1.0 dark={vdd-0.35}
 .csparam t0={t0}
 .csparam tl={tl}

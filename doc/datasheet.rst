@@ -33,10 +33,14 @@ Pins
      - Signal and reset sample clocks. High tracks, the fall takes the sample.
    * - pd
      - input
-     - Power-down of the follower bias. High turns both followers off.
+     - Power-down of the follower bias. High turns both followers off and opens ibias_p.
    * - load_pd
      - input
-     - Power-down of the column load. High turns the sinks off and steers ibias_n to vss.
+     - Power-down of the column load. High turns the sinks off and opens ibias_n.
+   * - ae_en
+     - input
+     - Enable of the anti-eclipse clamp. High from the row reset to one clock after the reset
+       sample opens, in normal lines only.
    * - test_en
      - input
      - Connects the test-level string to col and its top to ref_hi.
@@ -45,10 +49,15 @@ Pins
      - One-hot tap select of the test-level string, tap0 at ref_lo and tap7 at ref_hi.
    * - ibias_n
      - bias
-     - Column load reference, 1 uA into the pin. The load sinks five times this from col.
+     - Column load reference, 1 uA into the pin. The load sinks five times this from col. Open
+       while load_pd is high.
    * - ibias_p
      - bias
-     - Follower bias, 4 uA drawn out of the pin. Each follower carries twice this.
+     - Follower bias, 4 uA drawn out of the pin. Each follower carries twice this. Open while pd is
+       high.
+   * - vclamp
+     - bias
+     - Clamp level from clamp_reference, one line shared by every slice of the array.
    * - ref_hi, ref_lo
      - analog
      - Ends of the test-level string.
@@ -82,6 +91,23 @@ Pins
      - supply
      - Supply and ground.
 
+.. list-table:: Clamp reference (clamp_reference), one per array
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Pin
+     - Type
+     - Function
+   * - ibias
+     - bias
+     - Reference, 1 uA into the pin. Four times this flows through the replica.
+   * - vclamp
+     - output
+     - Clamp level for every slice's vclamp pin, held by a 1 pF MIM capacitor.
+   * - vdd, vss
+     - supply
+     - Supply and ground.
+
 .. list-table:: Sequencer (sequencer)
    :header-rows: 1
    :widths: 22 10 68
@@ -107,7 +133,7 @@ Pins
    * - sel, rst
      - output
      - Row selects and row resets, ROWS bits each.
-   * - shs, shr, tap
+   * - shs, shr, ae_en, tap
      - output
      - To the slice pins of the same name, tap as eight bits.
    * - ROWS

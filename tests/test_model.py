@@ -154,6 +154,8 @@ def test_noise_budget_of_known_blocks(blocks):
     assert budget["pixel follower and column load, reset sample"] == pytest.approx(pixel, rel=1e-5)
     follower = math.sqrt(2 / 3 * KT_300 / 1e-12 * (1 + 0.4))
     assert budget["signal follower and its source, next-stage sample"] == pytest.approx(follower, rel=1e-5)
+    assert budget["reset next-stage kT/C"] == pytest.approx(ktc, rel=1e-6)
+    assert len(budget) == 8
 
 
 def test_missing_block_run_fails(blocks):

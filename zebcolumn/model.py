@@ -333,6 +333,8 @@ class Model:
             budget[f"{name} follower and its source, next-stage sample"] = sampled_follower_noise(
                 temperature, blocks.next_capacitance(column), blocks.follower_transconductance[name](column),
                 blocks.source_transconductance[name](column))
+            # the noise bench reads at the next stage's capacitor, so its own kT/C is counted as there
+            budget[f"{name} next-stage kT/C"] = ktc_noise(temperature, blocks.next_capacitance(column))
         return budget
 
     def parameters(self, level):

@@ -97,8 +97,9 @@ def write_record(records, failures, commit, corners):
         "Each source is given as rms noise at the double-sampled output at mid-scale. A hold samples kT/C, the",
         "pixel follower and column load are band-limited by the column and hold capacitance, and each PMOS",
         "follower with its current source is band-limited by the next stage's sampling capacitor. Channel noise",
-        "takes the long-channel factor of 2/3. The last row is the noise bench's estimate from .noise in the",
-        "same run, for comparison.",
+        "takes the long-channel factor of 2/3. The next stage's own kT/C is counted in the budget, since the",
+        "noise bench reads at the next stage's capacitor and holds it too. The last row is the noise bench's",
+        "estimate from .noise in the same run, for comparison.",
         "",
     ]
     sources = next((list(records[corner]["budget"]) for corner in corners if corner in records), [])

@@ -7,7 +7,7 @@
 * Every photodiode starts below its reset level, so the first-pass reset at the run's own corner sets it.
 * Row 1 is full scale: its photodiode swings 300 to 350 mV below its reset level, past the 250 mV signal
 * range, so the column reaches the lowest level of its range.
-.param dark_start={vdd-0.6} iphoto=1.8n
+.param dark_start={vdd-0.6} iphoto=2.2n
 
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd}

@@ -17,7 +17,7 @@
 
 * Every photodiode starts below its reset level, so the first-pass reset at the run's own corner sets it.
 * Row 1 swings about 125 mV below its reset level by its second pass, the middle of the signal range.
-.param dark_start={vdd-0.6} iphoto=0.4n
+.param dark_start={vdd-0.6} iphoto=0.5n
 
 vdd vdd 0 {vdd}
 vdd_dig vdd_dig 0 {vdd}

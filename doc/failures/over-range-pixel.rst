@@ -37,8 +37,14 @@ array junction, wire and hold is slew-limited at 5 uA, and the last tens of mill
 ground slowly as the load leaves saturation. The step back from the floor to a dark pixel is driven
 by the pixel follower and settled within 0.02 mV at every corner.
 
-Fix: none in this circuit. The specification's acquisition row covers the 250 mV signal range, and
-``acquire`` and ``readout`` now take their bright row 300 to 350 mV below its reset level, past the
-range end (``col_min_v`` is printed). A pixel driven further needs a column clamp that holds the
-column at the bottom of its range, which the plan does not have. The limit is stated with the
-signal range and stays open as ``over_range_pixel`` in the pending list.
+Fix, first: none in the circuit. ``acquire`` and ``readout`` took their bright row 300 to 350 mV
+below its reset level, past the range end (``col_min_v`` is printed), and the item stood open as
+``over_range_pixel``.
+
+That entry named the wrong sample. The misses in the table are the over-range pixel's own signal
+sample, clipped at the load's floor, and the note judged only the hold of the next line (within
+0.02 mV), not that line's double-sampled output. The pixel's own output is judged by the ``eclipse``
+row, and the line after it by ``after_saturated``, both in the ``eclipse`` bench, which reads a pixel
+lit through its whole line and a saturated pixel dark in its line, each followed by a dark pixel whose
+output is set against its output after a full-scale line. The anti-eclipse clamp holds the column
+during the reset sample, and both rows are met at tt, ss_cold and ff_hot, so the item is closed.
