@@ -6,7 +6,7 @@ MAGIC ?= magic
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-CELLS := pixel3t column_load sample_hold pmos_follower test_levels
+CELLS := pixel3t column_load sample_hold pmos_follower test_levels bias_switch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 # sequencer builds for the benches: name, rows, hold and wake in 20 ns cycles

@@ -43,8 +43,7 @@ xdiode diode 0 photodiode
 iphoto diode 0 pwl(0 0 {tphoto} 0 {tphoto+10n} {iphoto} {tphoto+texpose} {iphoto} {tphoto+texpose+10n} 0)
 
 * column
-ibias_n vdd ibias_n 1u
-ibias_p ibias_p 0 4u
+xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr low low low low low low low low low low low ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 column_bench
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5

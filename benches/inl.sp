@@ -135,8 +135,7 @@ xlight7 diode7 0 photocurrent start={t0+7*tl+trst_end+tstart} current={7*istep}
 xlight8 diode8 0 photocurrent start={t0+8*tl+trst_end+tstart} current={8*istep}
 
 * dut column
-ibias_n vdd ibias_n 1u
-ibias_p ibias_p 0 4u
+xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr pd load_pd test_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 column_bench
 

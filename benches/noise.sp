@@ -39,8 +39,7 @@ ireplica_load replica_col 0 5u
 .ic v(replica_diode)={dark_start}
 
 * column
-ibias_n vdd ibias_n 1u
-ibias_p ibias_p 0 4u
+xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr low low low low low low low low low low low ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 column_bench
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5

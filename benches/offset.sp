@@ -35,8 +35,7 @@ xbnext_b low 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 * dark pixel and column
 xpix diode rst sel col vdd 0 pixel3t
 xdiode diode 0 photodiode
-ibias_n vdd ibias_n 1u
-ibias_p ibias_p 0 4u
+xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr low low low low low low low low low low low ibias_n ibias_p ref_hi ref_lo out_sig out_rst low next_b vdd 0 column_bench
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5

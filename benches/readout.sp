@@ -72,8 +72,7 @@ xdiode1 diode1 0 photodiode
 xdiode2 diode2 0 photodiode
 iphoto1 diode1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {iphoto}
 + {tm1+tshs_open-tref-0.2u} {iphoto} {tm1+tshs_open-tref-0.2u+10n} 0)
-ibias_n vdd ibias_n 1u
-ibias_p ibias_p 0 4u
+xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr pd load_pd test_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 column_bench
 
@@ -101,12 +100,9 @@ xrdiode1 rdiode1 0 photodiode
 xrdiode2 rdiode2 0 photodiode
 irphoto1 rdiode1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {iphoto}
 + {tm1+tshs_open-tref-0.2u} {iphoto} {tm1+tshs_open-tref-0.2u+10n} 0)
-ibias_n0 vdd ribias_n0 1u
-ibias_p0 ribias_p0 0 4u
-ibias_n1 vdd ribias_n1 1u
-ibias_p1 ribias_p1 0 4u
-ibias_n2 vdd ribias_n2 1u
-ibias_p2 ribias_p2 0 4u
+xbias_legs0 ribias_n0 ribias_p0 vdd vdd 0 bias_legs
+xbias_legs1 ribias_n1 ribias_p1 vdd vdd 0 bias_legs
+xbias_legs2 ribias_n2 ribias_p2 vdd vdd 0 bias_legs
 xref0 rcol0 rshs0 low pd load_pd low low low low low low low low low
 + ribias_n0 ribias_p0 ref_hi ref_lo rout_sig0 rout_rst0 next next_b vdd 0 column_bench
 xref1 rcol1 rshs1 low pd load_pd low low low low low low low low low

@@ -75,16 +75,14 @@ xreferences ref_hi ref_lo vdd vdd_dig 0 test_references
 * dut column, row 0 dark and read only after test mode
 xpix0 diode0 rst0 sel0 col vdd 0 pixel3t
 xdiode0 diode0 0 photodiode
-ibias_n vdd ibias_n 1u
-ibias_p ibias_p 0 4u
+xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr pd load_pd test_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 column_bench
 
 * reference column, its dark row read at the same time
 xrpix0 rdiode0 rrst0 rsel0 rcol vdd 0 pixel3t
 xrdiode0 rdiode0 0 photodiode
-ibias_rn vdd ribias_n 1u
-ibias_rp ribias_p 0 4u
+xbias_legs_reference ribias_n ribias_p vdd vdd 0 bias_legs
 xref rcol rshs rshr rpd rload_pd low low low low low low low low low
 + ribias_n ribias_p ref_hi ref_lo rout_sig rout_rst next next_b vdd 0 column_bench
 

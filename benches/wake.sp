@@ -71,13 +71,10 @@ xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
-* bench bias currents, off in power-down and on at release
-bbias_n_2us vdd ibias_n_2us i={1u}*min(max(1-v(pd_2us)/v(vdd), 0), 1)
-bbias_p_2us ibias_p_2us 0 i={4u}*min(max(1-v(pd_2us)/v(vdd), 0), 1)
-bbias_n_1us vdd ibias_n_1us i={1u}*min(max(1-v(pd_1us)/v(vdd), 0), 1)
-bbias_p_1us ibias_p_1us 0 i={4u}*min(max(1-v(pd_1us)/v(vdd), 0), 1)
-bbias_n_reference vdd ibias_n_reference i={1u}*min(max(1-v(pd_reference)/v(vdd), 0), 1)
-bbias_p_reference ibias_p_reference 0 i={4u}*min(max(1-v(pd_reference)/v(vdd), 0), 1)
+* bench bias legs, on through power-down, so each pin returns from its rail at release
+xbias_legs_2us ibias_n_2us ibias_p_2us vdd vdd 0 bias_legs
+xbias_legs_1us ibias_n_1us ibias_p_1us vdd vdd 0 bias_legs
+xbias_legs_reference ibias_n_reference ibias_p_reference vdd vdd 0 bias_legs
 
 * three dark pixels with the same history, one a column
 xpixel_2us diode_2us rst_2us sel_2us col_2us vdd 0 pixel3t

@@ -4,7 +4,10 @@
 + ibias_n ibias_p ref_hi ref_lo out_sig out_rst vdd vss
 xload col ibias_n load_pd vdd vss column_load
 xlevels ref_hi ref_lo tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 test_en col vdd vss test_levels
-xcore col shs shr ibias_p pd out_sig out_rst vdd vss readout_core
+xcore col shs shr vbp pd out_sig out_rst vdd vss readout_core
+
+* pd opens ibias_p from the core's bias diode, which the core's own power-down holds at vdd
+xbias_switch ibias_p vbp pd vdd vss bias_switch
 
 * estimated wire loads of the slice, a 20 um column pitch and about 0.2 fF/um of metal 2
 * tap and enable lines cross the slice; the mirror gate and bias lines run down the load's five sinks

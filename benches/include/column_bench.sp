@@ -29,3 +29,19 @@ xarray col vss array_stub
 xnext_signal out_sig next next_b vdd vss next_stage
 xnext_reset out_rst next next_b vdd vss next_stage
 .ends
+
+* bias legs of one column, mirrored from fixed references that stay on through power-down
+* The reference diodes draw from vdd_reference, so that a bench can leave out of the column's supply
+* the references that a whole array shares.
+.subckt bias_legs ibias_n ibias_p vdd vdd_reference vss
+
+* pfet leg into ibias_n, 4/8 keeps it within 0.3 % of 1 uA from 0.4 to 1 V at every corner
+ireference_n reference_n vss 1u
+xdiode_n reference_n reference_n vdd_reference vdd_reference sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg_n ibias_n reference_n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* nfet leg out of ibias_p, 8/16 keeps it within 1.2 % of 4 uA from 0.4 to 1 V at every corner
+ireference_p vdd_reference reference_p 4u
+xdiode_p reference_p reference_p vss vss sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xleg_p ibias_p reference_p vss vss sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends

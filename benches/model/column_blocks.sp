@@ -22,16 +22,14 @@ vdiode diode 0 {vdd-0.5}
 vdrain drain 0 {vdd}
 vsel sel 0 {vdd}
 ipush 0 col 0
-ibias_n vdd ibias_n 1u
-ibias_p ibias_p 0 4u
+xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xpix diode low sel col drain 0 pixel3t
 xcolumn col low low low low low low low low low low low low low ibias_n ibias_p ref_hi ref_lo out_sig out_rst
 + low low vdd 0 column_bench
 
 * a second column with its load off and no pixel selected, stepped for its capacitance
 vforce forced 0 dc 0.4 pwl(0 0.4 {tstep} 0.4 {tstep+2n} {0.4+step})
-ibias_n_off vdd ibias_n_off 1u
-ibias_p_off ibias_p_off 0 4u
+xbias_legs_off ibias_n_off ibias_p_off vdd vdd 0 bias_legs
 xpix_off diode_off low low forced vdd 0 pixel3t
 vdiode_off diode_off 0 {vdd-0.5}
 xcolumn_off forced low low low vdd low low low low low low low low low ibias_n_off ibias_p_off ref_hi ref_lo
@@ -50,7 +48,7 @@ alter ipush dc = $&push
 dc vdiode $&sweep_start $&sweep_stop 0.005
 wrdata pixel_push.dat v(col) i(vdrain) v(ibias_n)
 alter ipush dc = 0
-alter ibias_n dc = 1.05u
+alter i.xbias_legs.ireference_n dc = 1.05u
 dc vdiode $&sweep_start $&sweep_stop 0.005
 wrdata pixel_load_step.dat v(col) i(vdrain) v(ibias_n)
 echo block push 0 $&push

@@ -72,8 +72,7 @@ xdiode0 diode0 0 photodiode
 xdiode1 diode1 0 photodiode
 xdiode2 diode2 0 photodiode
 iphoto1 diode1 0 pwl(0 0 {t0+tl+1.68u} 0 {t0+tl+1.68u+10n} {iphoto} {tm1-0.2u} {iphoto} {tm1-0.2u+10n} 0)
-ibias_n vdd ibias_n 1u
-ibias_p ibias_p 0 4u
+xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr pd load_pd test_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + ibias_n ibias_p ref_hi ref_lo out_sig out_rst next next_b vdd 0 column_bench
 
