@@ -80,16 +80,14 @@ xclamp vclamp vdd 0 array_clamp
 * dut column, row 0 dark and read only after test mode
 xpix0 diode0 rst0 sel0 col vdd 0 pixel3t
 xdiode0 diode0 0 photodiode
-ibias_n vdd ibias_n 1u
-ibias_p ibias_p 0 4u
+xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr pd load_pd test_en ae_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 column_bench
 
 * reference column, its dark row read at the same time
 xrpix0 rdiode0 rrst0 rsel0 rcol vdd 0 pixel3t
 xrdiode0 rdiode0 0 photodiode
-ibias_rn vdd ribias_n 1u
-ibias_rp ribias_p 0 4u
+xbias_legs_reference ribias_n ribias_p vdd vdd 0 bias_legs
 xref rcol rshs rshr rpd rload_pd low rae_en low low low low low low low low
 + ribias_n ribias_p ref_hi ref_lo vclamp rout_sig rout_rst next next_b vdd 0 column_bench
 

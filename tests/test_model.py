@@ -70,7 +70,7 @@ def blocks(tmp_path):
     column = 0.8 * (diode - 0.7)
     current = np.full_like(diode, -5e-6)
     gate = np.full_like(diode, 0.62)
-    names = ["v-sweep", "v(col)", "i(vdrain)", "v(ibias_n)"]
+    names = ["v-sweep", "v(col)", "i(vdrain)", "mirror_gate"]
     write_table(tmp_path / "pixel_transfer.dat", names, [diode, column, current, gate])
     write_table(tmp_path / "pixel_push.dat", names, [diode, column + 50e-9 * 8e3, current, gate])
     write_table(tmp_path / "pixel_load_step.dat", names, [diode, column, current - 0.25e-6, gate + 5e-3])

@@ -175,7 +175,7 @@ def read_blocks(directory, temperature):
     reference_step = single(column, "load_reference_step", column_source)
     current = -transfer.column("i(vdrain)")
     stepped_current = -load_step.column("i(vdrain)")
-    gate_step = load_step.column("v(ibias_n)") - transfer.column("v(ibias_n)")
+    gate_step = load_step.column("mirror_gate") - transfer.column("mirror_gate")
     if reference_step <= 0 or np.any(gate_step <= 0):
         raise MeasurementError(f"{load_step.source}: the larger load reference did not raise the mirror gate")
     column_capacitance = -single(column, "charge_column", column_source) / single(column, "column_step", column_source)

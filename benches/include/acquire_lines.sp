@@ -78,8 +78,7 @@ xdiode0 diode0 0 photodiode
 xdiode1 diode1 0 photodiode
 xdiode2 diode2 0 photodiode
 iphoto1 diode1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {iphoto} {tm1+tshs_open-tref-0.2u} {iphoto} {tm1+tshs_open-tref-0.2u+10n} 0)
-ibias_n vdd ibias_n 1u
-ibias_p ibias_p 0 4u
+xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr ae_en ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 acquire_column
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
@@ -92,12 +91,9 @@ xrdiode0 rdiode0 0 photodiode
 xrdiode1 rdiode1 0 photodiode
 xrdiode2 rdiode2 0 photodiode
 irphoto1 rdiode1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {iphoto} {tm1+tshs_open-tref-0.2u} {iphoto} {tm1+tshs_open-tref-0.2u+10n} 0)
-ibias_n0 vdd ribias_n0 1u
-ibias_p0 ribias_p0 0 4u
-ibias_n1 vdd ribias_n1 1u
-ibias_p1 ribias_p1 0 4u
-ibias_n2 vdd ribias_n2 1u
-ibias_p2 ribias_p2 0 4u
+xbias_legs0 ribias_n0 ribias_p0 vdd vdd 0 bias_legs
+xbias_legs1 ribias_n1 ribias_p1 vdd vdd 0 bias_legs
+xbias_legs2 ribias_n2 ribias_p2 vdd vdd 0 bias_legs
 xref0 rcol0 rshs0 low ae_en ribias_n0 ribias_p0 ref_hi ref_lo vclamp rout_sig0 rout_rst0 next next_b vdd 0 acquire_column
 xref1 rcol1 rshs1 low ae_en ribias_n1 ribias_p1 ref_hi ref_lo vclamp rout_sig1 rout_rst1 next next_b vdd 0 acquire_column
 xref2 rcol2 rshs2 low ae_en ribias_n2 ribias_p2 ref_hi ref_lo vclamp rout_sig2 rout_rst2 next next_b vdd 0 acquire_column
