@@ -68,8 +68,9 @@ First review
      - In test mode the column load's reference would float while the bench current still flows,
        and leaving test mode restarted the load with no wake delay.
      - makes testmode meaningless
-     - load_pd shorts ibias_n to vss, and the sequencer waits the wake delay after any fall of
-       load_pd.
+     - load_pd shorted ibias_n to vss in the first circuit. Since RR-4 it opens ibias_n with a series
+       switch and holds the mirror gate at vss, so the pin rises to the reference leg's rail and carries
+       no current. The sequencer waits the wake delay after any fall of load_pd.
      - ``testmode`` prints ``ibias_n_min_v``, ``ibias_n_max_v`` and ``exit_error_mv``.
    * - DR-8
      - A 50 pA leakage budget alone spends the droop limit, and C_H is 0.875 pF at ff_hot.

@@ -44,9 +44,9 @@ vrsel2 rsel2_in 0 pwl(0 0 {t0+2*tl} 0 {t0+2*tl+tr} {vdd} {t0+3*tl} {vdd} {t0+3*t
 + {tm2+tshs_open-tref-40n} 0 {tm2+tshs_open-tref-40n+tr} {vdd} {tm2+tshs_open+0.5u} {vdd} {tm2+tshs_open+0.5u+tr} 0)
 vrshs0 rshs0_in 0 pwl(0 0 {tm0+tshs_open-tref} 0 {tm0+tshs_open-tref+tr} {vdd} {tm0+tshs_open} {vdd} {tm0+tshs_open+tr} 0)
 vrshs1 rshs1_in 0 pwl(0 0 {tm1+tshs_open-tref} 0 {tm1+tshs_open-tref+tr} {vdd} {tm1+tshs_open} {vdd} {tm1+tshs_open+tr} 0)
-vhold_a hold_a_in 0 pwl(0 0 {tm0+tshr_open-tref} 0 {tm0+tshr_open-tref+tr} {vdd} {tm0+tshr_open} {vdd} {tm0+tshr_open+tr} 0
-+ {tm2+tshr_open-tref} 0 {tm2+tshr_open-tref+tr} {vdd} {tm2+tshr_open} {vdd} {tm2+tshr_open+tr} 0)
+vhold_a hold_a_in 0 pwl(0 0 {tm0+tshr_open-tref} 0 {tm0+tshr_open-tref+tr} {vdd} {tm0+tshr_open} {vdd} {tm0+tshr_open+tr} 0)
 vhold_b hold_b_in 0 pwl(0 0 {tm1+tshr_open-tref} 0 {tm1+tshr_open-tref+tr} {vdd} {tm1+tshr_open} {vdd} {tm1+tshr_open+tr} 0)
+vhold_c hold_c_in 0 pwl(0 0 {tm2+tshr_open-tref} 0 {tm2+tshr_open-tref+tr} {vdd} {tm2+tshr_open} {vdd} {tm2+tshr_open+tr} 0)
 vrshs2 rshs2_in 0 pwl(0 0 {tm2+tshs_open-tref} 0 {tm2+tshs_open-tref+tr} {vdd} {tm2+tshs_open} {vdd} {tm2+tshs_open+tr} 0)
 
 * kit buffers for every phase
@@ -69,6 +69,7 @@ xbrshs1 rshs1_in 0 0 vdd_dig vdd_dig rshs1 sky130_fd_sc_hd__buf_2
 xbrshs2 rshs2_in 0 0 vdd_dig vdd_dig rshs2 sky130_fd_sc_hd__buf_2
 xbhold_a hold_a_in 0 0 vdd_dig vdd_dig hold_a sky130_fd_sc_hd__buf_2
 xbhold_b hold_b_in 0 0 vdd_dig vdd_dig hold_b sky130_fd_sc_hd__buf_2
+xbhold_c hold_c_in 0 0 vdd_dig vdd_dig hold_c sky130_fd_sc_hd__buf_2
 
 * dut column: dark, bright, dark
 xpix0 diode0 rst0 sel0 col vdd 0 pixel3t
@@ -104,12 +105,17 @@ xref2 rcol2 rshs2 low ae_en ribias_n2 ribias_p2 ref_hi ref_lo vclamp rout_sig2 r
 
 * reset-sample references: cores on a buffered copy of the dut column, which leaves the pixel's
 * reset undisturbed, since a hold closed across the soft reset would load it
+* Each core follows one row, so that the dark drift it takes out is that row's own. An unselected
+* photodiode rises as its follower's source charges up and no longer drifts with the selected one.
 ecopy col_copy_in 0 col 0 1
 rcopy col_copy_in col_copy 7k
 ccopy col_copy 0 0.5p
 ibias_pa ibias_pa 0 4u
 ibias_pb ibias_pb 0 4u
+ibias_pc ibias_pc 0 4u
 xhold_a col_copy low hold_a ibias_pa low hout_sig_a hout_rst_a vdd 0 readout_core
 xhold_b col_copy low hold_b ibias_pb low hout_sig_b hout_rst_b vdd 0 readout_core
+xhold_c col_copy low hold_c ibias_pc low hout_sig_c hout_rst_c vdd 0 readout_core
 xnext_a hout_rst_a next next_b vdd 0 next_stage
 xnext_b hout_rst_b next next_b vdd 0 next_stage
+xnext_c hout_rst_c next next_b vdd 0 next_stage
