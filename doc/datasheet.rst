@@ -447,7 +447,8 @@ the power-down switch) is 80.8 x 93.2 um. The eight 250 fF MIM units of the two 
 common-centroid 2 x 4 array, each follower is split into halves placed A B B A with dummies, the
 current-source units and the bias diode share one common-centroid row, and grounded metal shields
 the hold nodes from each other, the clocks and the outputs. It passes DRC in the Magic and KLayout
-decks and LVS against its schematic.
+decks and LVS against its schematic. Antenna rules are not run, and density rules are not run on the
+core.
 
 .. image:: readout_core_layout.png
    :alt: readout_core layout

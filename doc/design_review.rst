@@ -138,7 +138,8 @@ Second review
      - makes acquisition_error and droop unproven
      - readout_core is drawn by ``layout/readout_core.tcl`` and judged by
        ``signoff/readout_core.toml`` (DRC in both decks, LVS, extraction and the core_acquisition
-       row). The column's benches simulate the extracted core.
+       row). The column's benches simulate the extracted core. Antenna and density rules are not
+       run on it.
      - ``signoff run signoff/readout_core.toml``; its layout fault (a follower well tied to vdd) is
        caught by LVS.
 
