@@ -55,17 +55,16 @@ xbnext next_in 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
 xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 
 * test references at fixed levels, on all the time
-* clamp level of the array
-xclamp vclamp vdd 0 array_clamp
-
 vref_hi ref_hi 0 0.6
 vref_lo ref_lo 0 0.4
 
 * bias legs, on through power-down
 * The legs draw from vdd and count in both figures, as the 1 uA and 4 uA bench currents did. Their
-* reference diodes, which a whole array shares, draw from vdd_reference and count in neither.
+* reference diodes and the clamp reference, which a whole array shares, draw from vdd_reference and
+* count in neither.
 vdd_reference vdd_reference 0 {vdd}
 xbias_legs ibias_n ibias_p vdd vdd_reference 0 bias_legs
+xclamp vclamp vdd_reference 0 array_clamp
 
 * column, row 0 dark
 xpix0 diode0 rst0 sel0 col vdd 0 pixel3t
