@@ -125,9 +125,10 @@ xbhold2 hold2_in 0 0 vdd_dig vdd_dig hold2 sky130_fd_sc_hd__buf_2
 ecopy col_copy_in 0 col 0 1
 rcopy col_copy_in col_copy 7k
 ccopy col_copy 0 0.5p
-ibias_h0 ibias_h0 0 4u
-ibias_h1 ibias_h1 0 4u
-ibias_h2 ibias_h2 0 4u
+* The followers of these cores are read against the column's, so their bias comes from the same legs.
+xbias_legs_h0 ibias_hn0 ibias_h0 vdd vdd 0 bias_legs
+xbias_legs_h1 ibias_hn1 ibias_h1 vdd vdd 0 bias_legs
+xbias_legs_h2 ibias_hn2 ibias_h2 vdd vdd 0 bias_legs
 xhold0 col_copy low hold0 ibias_h0 pd hout_sig0 hout_rst0 vdd 0 readout_core
 xhold1 col_copy low hold1 ibias_h1 pd hout_sig1 hout_rst1 vdd 0 readout_core
 xhold2 col_copy low hold2 ibias_h2 pd hout_sig2 hout_rst2 vdd 0 readout_core

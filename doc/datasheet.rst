@@ -169,16 +169,20 @@ Operating conditions
      -
    * - ibias_n
      - 1 uA
-     - from an external reference
+     - from an external reference, which may stay on in power-down
    * - ibias_p
      - 4 uA
-     - from an external reference
+     - from an external reference, which may stay on in power-down
+   * - clamp_reference ibias
+     - 1 uA
+     - one reference per array, 5 uA drawn from vdd in all
    * - Clock
      - 50 MHz
      - 20 ns cycle
    * - Column load of the array
-     - 479 off row selects and 0.5 pF of wire
-     - 4.8 to 5.4 pF from the model's block run in the CI run of 67ed83a
+     - 479 off row selects and 1.4 pF of wire
+     - a 480-row column of 15 um pixels, @CCOLRANGE@ pF with the hold from the model's block run in
+       the CI run of @RUN@
    * - Output load
      - a transmission gate onto 1 pF MIM per output
      - the next stage, closed during the hold
@@ -189,7 +193,9 @@ Operating conditions
 A line starts with one clock in which every row select is off. The row select then rises, and one
 clock later the 1 us signal sample (shs) begins. A 40 ns gap, the 0.5 us soft reset, another 40 ns gap
 and the 1 us reset sample (shr) follow. The holds then keep both samples while the next stage reads
-them, with the row still selected so that the column sits at the pixel's reset level. In test mode
+them, with the row still selected so that the column sits at the pixel's reset level. ae_en rises
+with the row reset and falls one clock after the reset sample opens, so the anti-eclipse clamp is
+enabled through the reset and the reset sample of every normal line. In test mode
 the column load is off, every row select is low, and line k samples tap k on shs and tap 7 on shr, so
 that level k is the output for V(tap7) - V(tap k). Tap k stays on one clock past the opening of shs,
 and one clock with every tap off separates it from tap 7. After any fall of pd or load_pd the first
@@ -368,6 +374,74 @@ INL curve below), and the transistor figure is the one judged.
 The read noise is an estimate from .noise of the tracking state at the next stage's sample, taken for
 two uncorrelated samples, since ngspice has no periodic noise analysis. The sequencer's bench (0 failed
 checks) and reset test (no unknown output in eight parameter sets) pass in the same run.
+
+Anti-eclipse clamp
+------------------
+
+A pixel lit so brightly that its photodiode falls through the reset sample would lose its reset
+level before shr opens, and its double-sampled output would fall toward zero. While ae_en is high
+the clamp, a copy of the pixel follower with its gate on vclamp, holds col at about one follower Vgs
+below vclamp. clamp_reference sets vclamp from a replica of the pixel's reset device that carries
+4 uA, about a thousand times the current density at the end of a soft reset, so that vclamp sits
+about 6.5 n vt below the soft-reset level and follows it over process and supply. A normal reset
+sample then sits far enough above the clamped level that the clamp carries a negligible share of the
+load, and that distance grows with temperature as the clamp's subthreshold share asks. The pixel
+follower is 20/0.5, which puts the ss_cold dark column at 0.445 V, high enough for the clamped
+level to stay a full-scale output above the eclipsed pixel's own signal sample.
+
+The ``eclipse`` bench reads three columns side by side. In one, a pixel is lit at 100 nA through its
+whole line. In another, a pixel is driven far past the range in its frame and kept dark in its line.
+The third reads a full-scale pixel, whose output scaled to a 250 mV photodiode swing is the
+full-scale output of that corner, and whose reset sample is the lowest normal reset level, the
+reset after a full-scale frame. Each column then reads a dark pixel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Output of the pixel lit through its line (mV)
+     - @ECLMV@
+     -
+   * - Output of the saturated pixel (mV)
+     - @SATMV@
+     -
+   * - Full-scale output (mV)
+     - @FSMV@
+     -
+   * - Smaller of the two outputs over full scale
+     - @ECL3@
+     - at least 1.0
+   * - Dark line after either, against the same line after full scale (mV)
+     - @AFTER3@
+     - 1.0
+   * - Clamp current at the lowest normal reset sample (nA)
+     - @CLAMPNA@
+     -
+   * - Clamp current over the load current (%)
+     - @SHARE3@
+     - 0.15
+
+These figures are from the run of ``.ci/run`` on a clean clone of commit @RUN@ (schematic pixel,
+clamp and clamp reference, readout core extracted). The three ratio rows are judged as the project's
+own rows eclipse, after_saturated and clamp_share. The kit photodiode model does not converge in
+forward bias, so the bench's light on the two bright pixels fades out over the last 100 mV above
+ground, where silicon would take it in the junction's forward conduction.
+
+Power-down with references that stay on
+---------------------------------------
+
+In power-down the slice opens both bias pins. load_pd opens ibias_n through a transmission gate
+while it holds the mirror gate at vss, and pd opens ibias_p through a second one while the core
+holds vbp at vdd. A reference leg that stays on then sees an open pin and carries only leakage, so
+the array's bias generator need not power down. The benches feed each pin from a mirror leg of
+their own, a pfet leg into ibias_n and an nfet leg out of ibias_p, each mirrored from a fixed
+current, and the power figures count the legs but not the reference diodes or the clamp reference,
+which the whole array shares. clamp_reference stays on in power-down and draws its 5 uA once per
+array.
 
 Image lag of the pixel
 ----------------------

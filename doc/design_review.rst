@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of the column was reviewed before design work began, a second set of cases was raised
-against the plan later, and a third against the first whole circuit. Every case below was worked through against the specification's limits, the
+against the plan later, and a third against the first whole circuit. The finished column and the
+plan of its second stage, which makes it ready for an array, were reviewed in turn. Every case below was worked through against the specification's limits, the
 plan was changed where the case held, and the last column names the test or run that covers it in
 this project. Bench names refer to the decks under ``benches/`` run by ``signoff/zebcolumn.toml``.
 
@@ -204,3 +205,72 @@ Review of the first circuit
        at the same W/L. The offset sigma is 1.75 mV at tt (30 samples, extracted core).
      - ``offset`` with 30 samples; the offset budget and the mismatch records at ss_cold and
        ff_hot.
+
+Review of the finished column and of the second-stage plan
+----------------------------------------------------------
+
+The findings below that this stage has closed. RR-2 and RR-5 (exposure) and SR-1, SR-2 and SR-4
+(flushed reset and exposure) belong to the next part of the stage, and the drawing part of RR-1 to
+the slice's layout. They stand as open items in ``signoff/pending``. Figures are from the run of
+``.ci/run`` on a clean clone of commit @RUN@, readout core extracted and the other blocks on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR-1
+     - The array stub's 0.5 pF of column wire suits no pixel pitch. A 15 um pixel gives 7.2 mm of
+       column, about 1.4 pF, and the column was 19 to 28 % light.
+     - the column can't be arrayed
+     - The stub carries 1.4 pF of wire, and every row was rerun. The model's column capacitance is
+       now @CCOL@ pF at tt. Acquire's worst figure (@ACQ@ mV) and readout's (@RO@ mV) stay under
+       half their limit, so the load current stays 5 uA.
+     - Every row of ``signoff/zebcolumn.toml``; the drawing part is the open item
+       ``slice_layout``.
+   * - RR-3
+     - A pixel lit at 20 to 35 nA loses its reset level during the reset sample and reads black.
+       The open item over_range_pixel blamed the next line's signal sample.
+     - a bright sun reads black
+     - An anti-eclipse clamp (``eclipse_clamp``, a copy of the pixel follower with a drain switch
+       on ae_en) holds col during the reset sample of a normal line, at a level from
+       ``clamp_reference`` that tracks the soft-reset level. over_range_pixel was removed, and its
+       note says what it had judged.
+     - ``eclipse`` row: the smaller output of a pixel lit at 100 nA through its line and of a
+       saturated pixel, over the full-scale output, is @ECL@ at tt, ss_cold and ff_hot (at least
+       1.0).
+   * - RR-4
+     - The power-down row held only because the benches switched their ideal bias currents off with
+       pd, while the slice clamped both bias pins to a rail.
+     - the power-down row holds only with ideal references
+     - load_pd opens ibias_n and pd opens ibias_p through series switches, with the mirror gate at
+       vss and vbp at vdd. Every bench feeds both pins from mirror legs that stay on.
+     - ``power`` (power-down current @PD@ nA at ff_hot, the legs counted), ``wake`` (@WAKE@ mV at
+       2 us, worst corner).
+   * - RR-6
+     - The line after a pixel far past the range read about 0.5 mV off its output after a normal
+       line, and no bench judged that line's output.
+     - a row after a saturated row reads off
+     - The eclipse bench reads a dark pixel after the eclipsed and after the saturated pixel and
+       sets its output against the same line after a full-scale pixel.
+     - ``after_saturated`` row, @AFTER@ mV at tt, ss_cold and ff_hot (at most 1 mV).
+   * - SR-3
+     - A follower clamp 50 mV above its level still carries 0.85 to 1.44 uA of the load and moves
+       every normal reset sample by 5 to 14 mV, and a minimum clamp adds offset.
+     - a clamp margin that moves every normal reset sample
+     - The clamp's reference runs at a current density that puts it about 6.5 n vt below the
+       soft-reset level, a drop that grows with temperature. The pixel follower went from 10/0.5 to
+       20/0.5, which raised the ss_cold dark column from 0.42 to 0.445 V and leaves the clamped
+       level room above the eclipsed pixel's own sample. The clamp is enabled in every normal line
+       of every bench, so it is in the offset run with its mismatch.
+     - ``clamp_share`` row, @SHARE@ % at tt, ss_cold and ff_hot (at most 0.15 %); ``offset``
+       (@OFF@ mV, 30 samples); ``inl`` and ``acquire`` with the clamp enabled.
+
+Two statements of the review are also made good. The model's read-noise budget now counts the next
+stage's own kT/C, which the .noise estimate holds since it reads at the next stage's capacitor, and
+every document that says the core passes DRC says that antenna and density rules are not run.
