@@ -71,8 +71,7 @@ xpix2 diode2 rst2 sel2 col vdd vss pixel3t
 xdiode0 diode0 vss photodiode
 xdiode1 diode1 vss photodiode
 xdiode2 diode2 vss photodiode
-ibias_n vdd ibias_n 1u
-ibias_p ibias_p vss 4u
+xbias_legs ibias_n ibias_p vdd vdd vss bias_legs
 xcolumn col shs shr vss vss vss ae_en vss vss vss vss vss vss vss vss
 + ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd vss column_bench
 .ends

@@ -56,8 +56,6 @@ xpix_exposed diode_exposed rst sel col_exposed vdd 0 pixel3t
 xdiode_exposed diode_exposed 0 photodiode
 ilight diode_exposed 0 pwl(0 0 {tlight} 0 {tlight+10n} {iphoto} {tdark} {iphoto} {tdark+10n} 0)
 xbias_legs_exposed ibias_n_exposed ibias_p_exposed vdd vdd 0 bias_legs
-ibias_n_exposed vdd ibias_n_exposed 1u
-ibias_p_exposed ibias_p_exposed 0 4u
 xexposed col_exposed shs shr low low low ae_en low low low low low low low low
 + ibias_n_exposed ibias_p_exposed ref_hi ref_lo vclamp out_sig_exposed out_rst_exposed next next_b vdd 0 column_bench
 
@@ -65,8 +63,6 @@ xexposed col_exposed shs shr low low low ae_en low low low low low low low low
 xpix_dark diode_dark rst sel col_dark vdd 0 pixel3t
 xdiode_dark diode_dark 0 photodiode
 xbias_legs_dark ibias_n_dark ibias_p_dark vdd vdd 0 bias_legs
-ibias_n_dark vdd ibias_n_dark 1u
-ibias_p_dark ibias_p_dark 0 4u
 xdark col_dark shs shr low low low ae_en low low low low low low low low
 + ibias_n_dark ibias_p_dark ref_hi ref_lo vclamp out_sig_dark out_rst_dark next next_b vdd 0 column_bench
 

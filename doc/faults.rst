@@ -22,10 +22,15 @@ then fail. The product never carries the slip. Figures are from the fault checks
      - zebcolumn
      - The column load's mirror diode is drawn at the width of its five sinks, so the column sinks 1 uA.
      - model_agreement, 6.22 to 8.36 mV at the three corners (limit 2 mV)
+   * - clamp_replica_size
+     - zebcolumn
+     - The clamp reference's replica is drawn at the clamp's 20/0.5 in place of the reset device's
+       1/0.15, so vclamp sits near the soft-reset level.
+     - clamp_share, @FAULTSHARE@ (limit 0.15 %)
    * - shs_into_reset
      - zebcolumn
      - An inclusive compare holds shs through the gap and one cycle into the row reset.
-     - sequencer_bench, 2828 failed checks (limit 0)
+     - sequencer_bench, @FAULTSEQ@ failed checks (limit 0)
    * - switch_gate_polarity
      - readout_core
      - The sample switch's pfet takes its gate from the clock in place of its inverse.
