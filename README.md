@@ -48,44 +48,52 @@ are not run on the core.
 
 ## Results
 
-Figures are from the run of `.ci/run` on a clean clone of commit 67ed83a (2026-12-25). Rows marked
+Figures are from the run of `.ci/run` on a clean clone of commit 456a7c6 (2026-12-26). Rows marked
 core extracted simulate the extracted readout_core with the other blocks on the schematic, and the
 sequencer in d_cosim where the bench has it. Worst is the worst corner of the row's corners.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Worst |
 |---|---|---|---|---|---|---|
-| readout_settling (settle_error_mv) | 1.0 mV | core extracted | 0.099 | 0.099 | 0.070 | 0.099 |
-| acquisition_error (error_mv) | 1.0 mV | core extracted | 0.124 | 0.090 | 0.031 | 0.124 |
-| droop (droop_mv) | 1.0 mV | core extracted | | | 0.017 | 0.017 |
-| offset_sigma (offset_mv, 30 samples) | 4.0 mV | core extracted | 1.75 | | | 1.75 |
-| inl (inl_pct) | 0.5 % | core extracted | 0.075 | 0.178 | 0.028 | 0.178 |
-| wake_error (error_mv) | 1.0 mV | core extracted | 0.0014 | 0.0005 | 0.212 | 0.212 |
-| test_levels (deviation_mv) | 2.0 mV | core extracted | 0.133 | 0.141 | 0.067 | 0.141 |
-| active_power (active_uw) | 100 uW | core extracted | 46.7 | | | 46.7 |
-| powerdown_current (pd_na) | 100 nA | core extracted | | | 38.5 | 38.5 |
-| read_noise (read_noise_uv), stretch | 300 uV | core extracted | 171 | 141 | 207 | 207 |
-| wake_error_1us (error_1us_mv), stretch | 1.0 mV | core extracted | 0.014 | 0.014 | 0.229 | 0.229 |
-| model_agreement (midscale_error_mv) | 2.0 mV | model against core extracted | 0.025 | 0.021 | 0.044 | 0.044 |
-| sequencer_bench (failures) | 0 | RTL | 0 | | | 0 |
-| sequencer_reset (unknown_outputs) | 0 | RTL, 8 parameter sets | 0 | | | 0 |
-| sequencer_setup_slack (setup_slack_ns) | at least 0 ns | routed sky130hd, slow and fast | 9.788 | | | 9.788 |
-| sequencer_hold_slack (hold_slack_ns) | at least 0 ns | routed sky130hd, slow and fast | 0.179 | | | 0.179 |
-| sequencer_route_violations (violations) | 0 | routed sky130hd | 0 | | | 0 |
-| readout_settling_hot_low_supply, ff_hot at 1.62 V | 1.0 mV | core extracted | | | 0.069 | 0.069 |
-| inl_hot_low_supply, ff_hot at 1.62 V | 0.5 % | core extracted | | | 0.021 | 0.021 |
-| inl_fast_hot | 0.5 % | core extracted | | | 0.028 | 0.028 |
-| core_acquisition (core_acquire.error_mv) | 1.0 mV | extracted | 0.104 | 0.011 | 0.035 | 0.104 |
+| readout_settling (settle_error_mv) | 1.0 mV | core extracted | 0.164 | 0.161 | 0.146 | 0.164 |
+| acquisition_error (error_mv) | 1.0 mV | core extracted | 0.198 | 0.149 | 0.119 | 0.198 |
+| droop (droop_mv) | 1.0 mV | core extracted |  |  | 0.015 | 0.015 |
+| offset_sigma (offset_mv, 30 samples) | 4.0 mV | core extracted | 1.782 |  |  | 1.782 |
+| inl (inl_pct) | 0.5 % | core extracted | 0.074 | 0.185 | 0.114 | 0.185 |
+| wake_error (error_mv) | 1.0 mV | core extracted | 0.0010 | 0.0004 | 0.162 | 0.162 |
+| test_levels (deviation_mv) | 2.0 mV | core extracted | 0.182 | 0.211 | 0.275 | 0.275 |
+| active_power (active_uw) | 100 uW | core extracted | 46.7 |  |  | 46.7 |
+| powerdown_current (pd_na) | 100 nA | core extracted |  |  | 40.0 | 40.0 |
+| read_noise (read_noise_uv), stretch | 300 uV | core extracted | 203 | 167 | 243 | 243 |
+| wake_error_1us (error_1us_mv), stretch | 1.0 mV | core extracted | 0.0085 | 0.012 | 0.169 | 0.169 |
+| model_agreement (midscale_error_mv) | 2.0 mV | model against core extracted | 0.0091 | 0.023 | 0.061 | 0.061 |
+| sequencer_bench (failures) | 0 | RTL | 0 |  |  | 0 |
+| sequencer_reset (unknown_outputs) | 0 | RTL, 8 parameter sets | 0 |  |  | 0 |
+| sequencer_setup_slack (setup_slack_ns) | at least 0 ns | routed sky130hd, slow and fast | 9.608 |  |  | 9.608 |
+| sequencer_hold_slack (hold_slack_ns) | at least 0 ns | routed sky130hd, slow and fast | 0.176 |  |  | 0.176 |
+| sequencer_route_violations (violations) | 0 | routed sky130hd | 0 |  |  | 0 |
+| readout_settling_hot_low_supply, ff_hot at 1.62 V | 1.0 mV | core extracted |  |  | 0.150 | 0.150 |
+| inl_hot_low_supply, ff_hot at 1.62 V | 0.5 % | core extracted |  |  | 0.082 | 0.082 |
+| inl_fast_hot | 0.5 % | core extracted |  |  | 0.114 | 0.114 |
+| eclipse (eclipse_ratio) | at least 1.0 | core extracted | 1.988 | 1.131 | 2.282 | 1.131 |
+| after_saturated (after_saturated_mv) | 1.0 mV | core extracted | 0.039 | 0.013 | 0.082 | 0.082 |
+| clamp_share (clamp_pct) | 0.15 % | core extracted | 0.045 | 0.052 | 0.039 | 0.052 |
+| core_acquisition (core_acquire.error_mv) | 1.0 mV | extracted | 0.194 | 0.073 | 0.106 | 0.194 |
 
 The last row is the drawn core alone (`signoff/readout_core.toml`), driven from the column's own
 pixel, load and array. The two rows at 1.62 V keep in CI the crossing at which readout and inl once
 gave no figure (see the note on the benches that failed hot at low supply), and inl_fast_hot is the
-ff_hot part of inl alone, at which the planted narrow row select is aimed. The sequencer's slack is
-the worst of its slow and fast corners with a 5 % derate. Both configurations end SIGNOFF PASS, and
-every planted fault is caught (`doc/faults.rst`). The one open item in `signoff/pending` is the over-range pixel, a pixel driven far past the
-signal range, from which the column needs more than the sample window to come back (see the note on
-the over-range pixel). The image lag of the pixel, printed by the same run
-and judged by no row, is 6.29 % at tt, 4.90 % at ss_cold and 8.00 % at ff_hot (core extracted). The
-datasheet is `doc/datasheet.rst`.
+ff_hot part of inl alone, at which the planted narrow row select is aimed. eclipse, after_saturated
+and clamp_share are the project's own rows on the anti-eclipse clamp, from the `eclipse` bench. The
+sequencer's slack is the worst of its slow and fast corners with a 5 % derate. Both configurations
+end SIGNOFF PASS, and every planted fault is caught (`doc/faults.rst`).
+
+With the 1.4 pF column wire, acquire's worst figure (0.198 mV) and readout's (0.164 mV) stay under
+half their limit, so the column load stays at 5 uA. The read noise rose from 171 to 203 uV at tt
+because the bias pins are now fed from transistor legs, whose noise the ideal bench currents did not
+have (see the datasheet). The items in `signoff/pending` are the rest of the array-ready stage: the
+flushed reset, exposure control, the slice drawn in a 30 um width, and the tiled pair with its LEF.
+The image lag of the pixel, printed by the same run and judged by no row, is 5.47 % at tt, 4.08 % at
+ss_cold and 7.14 % at ff_hot (core extracted). The datasheet is `doc/datasheet.rst`.
 
 Records outside CI, each with its generator and the commits of its runs. The mismatch records ran
 on the core before its hold shielding (see the note on hold-to-hold coupling) and were not run again
