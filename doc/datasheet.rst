@@ -181,8 +181,8 @@ Operating conditions
      - 20 ns cycle
    * - Column load of the array
      - 479 off row selects and 1.4 pF of wire
-     - a 480-row column of 15 um pixels, @CCOLRANGE@ pF with the hold from the model's block run in
-       the CI run of @RUN@
+     - a 480-row column of 15 um pixels, 5.6 to 6.3 pF with the hold from the model's block run in
+       the CI run of 456a7c6
    * - Output load
      - a transmission gate onto 1 pF MIM per output
      - the next stage, closed during the hold
@@ -204,10 +204,11 @@ shs opens WAKE_CYCLES later.
 Electrical characteristics
 --------------------------
 
-Unless noted, figures are from the run of ``.ci/run`` on a clean clone of commit 67ed83a. They are
+Unless noted, figures are from the run of ``.ci/run`` on a clean clone of commit 456a7c6. They are
 simulated with the readout core extracted from its layout (capacitance only) and the pixel, column
-load and test levels on the schematic with estimated wire loads, with the sequencer in the loop where
-the bench has it. ibias_n is 1 uA, ibias_p 4 uA, and each output drives the next stage. The corners
+load, test levels, clamp, clamp reference and bias switch on the schematic with estimated wire loads,
+with the sequencer in the loop where the bench has it. ibias_n and ibias_p come from mirror legs of
+1 uA and 4 uA, and each output drives the next stage. The corners
 are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
 and C).
 
@@ -222,57 +223,57 @@ and C).
      - Limit
      - Source
    * - Double-sampled output against its settled value, 1 us windows (mV)
-     - 0.099
-     - 0.099
-     - 0.070
+     - 0.164
+     - 0.161
+     - 0.146
      - 1.0
      - transistors, core extracted
    * - Acquisition error of each sample, 1 us window (mV)
-     - 0.124
-     - 0.090
-     - 0.031
+     - 0.198
+     - 0.149
+     - 0.119
      - 1.0
      - transistors, core extracted
    * - Acquisition error of the core alone (mV)
-     - 0.104
-     - 0.011
-     - 0.035
+     - 0.194
+     - 0.073
+     - 0.106
      - 1.0
      - transistors, core extracted
    * - Droop over a 20 us hold (mV)
      -
      -
-     - 0.017
+     - 0.015
      - 1.0
      - transistors, core extracted
    * - Offset sigma of the double-sampled output, 30 samples (mV)
-     - 1.75
+     - 1.78
      -
      -
      - 4.0
      - transistors, core extracted
    * - INL over 250 mV, share of the range (%)
-     - 0.075
-     - 0.178
-     - 0.028
+     - 0.074
+     - 0.185
+     - 0.114
      - 0.5
      - transistors, core extracted
    * - Wake error, first sample 2 us after pd falls (mV)
-     - 0.0014
-     - 0.0005
-     - 0.212
+     - 0.0010
+     - 0.0004
+     - 0.1619
      - 1.0
      - transistors, core extracted
    * - Wake error, first sample 1 us after pd falls (mV)
-     - 0.014
-     - 0.014
-     - 0.229
+     - 0.0085
+     - 0.0124
+     - 0.1688
      - 1.0 (stretch)
      - transistors, core extracted
    * - Test levels, largest distance from the line through the end levels (mV)
-     - 0.133
-     - 0.141
-     - 0.067
+     - 0.182
+     - 0.211
+     - 0.275
      - 2.0
      - transistors, core extracted
    * - Active power per column (uW)
@@ -284,31 +285,31 @@ and C).
    * - Power-down current per column (nA)
      -
      -
-     - 38.5
+     - 40.0
      - 100
      - transistors, core extracted
    * - Read noise without photodiode reset noise (uV rms)
-     - 171
-     - 141
-     - 207
+     - 203
+     - 167
+     - 243
      - 300 (stretch)
      - estimate from .noise, core extracted
    * - Model against transistors, mid-scale output (mV)
-     - 0.025
-     - 0.021
-     - 0.044
+     - 0.009
+     - 0.023
+     - 0.061
      - 2.0
      - model against transistors, core extracted
    * - Gain, photodiode to double-sampled output
      - 0.863
-     - 0.851
-     - 0.867
+     - 0.852
+     - 0.864
      -
      - model
    * - Pedestal of the signal hold at mid-scale (mV)
-     - -0.50
-     - -0.47
-     - -0.35
+     - -0.49
+     - -0.46
+     - -0.32
      -
      - model
    * - Hold kT/C at the double-sampled output (uV rms)
@@ -318,9 +319,9 @@ and C).
      -
      - model
    * - Column slew at the bottom of the range (V/us)
-     - 0.81
-     - 0.73
-     - 0.89
+     - 0.70
+     - 0.64
+     - 0.77
      -
      - model
    * - Hold capacitance (pF)
@@ -330,31 +331,31 @@ and C).
      -
      - block run, core extracted
    * - Sample switch on-resistance at mid-scale (kOhm)
-     - 2.05
-     - 1.48
-     - 2.79
+     - 2.22
+     - 1.56
+     - 3.07
      -
      - block run, core extracted
    * - Column capacitance of a 480-row array (pF)
-     - 5.09
-     - 5.38
-     - 4.76
+     - 6.01
+     - 6.33
+     - 5.61
      -
      - block run, schematic
    * - INL over 256 levels (%)
-     - 0.069
-     - 0.181
-     - 0.208
+     - 0.053
+     - 0.164
+     - 0.372
      - 0.5
-     - model, ``make model-records`` at 67ed83a
+     - model, ``make model-records`` at bef3afc
    * - Sequencer setup slack, worst of slow and fast, 5 % derate (ns)
-     - 9.788
+     - 9.608
      -
      -
      - at least 0
      - routed sky130hd layout
    * - Sequencer hold slack, worst of slow and fast, 5 % derate (ns)
-     - 0.179
+     - 0.176
      -
      -
      - at least 0
@@ -368,11 +369,17 @@ and C).
 
 The model's figures are printed by the ``model`` bench at each corner from block runs of the same
 corner. Its INL over 256 levels agrees with the transistors' nine levels at tt and ss_cold. At ff_hot
-it bows by 0.21 % where the transistors give 0.028 %, over a different part of the transfer (see the
-INL curve below), and the transistor figure is the one judged.
+it bows by 0.37 % where the transistors give 0.114 %, over a different part of the transfer (see the
+INL curve below), and the transistor figure is the one judged. The records were made at bef3afc,
+whose circuits and benches are those of 456a7c6.
 
 The read noise is an estimate from .noise of the tracking state at the next stage's sample, taken for
-two uncorrelated samples, since ngspice has no periodic noise analysis. The sequencer's bench (0 failed
+two uncorrelated samples, since ngspice has no periodic noise analysis. It is read at the next
+stage's capacitor, so it holds the next stage's own kT/C, and the model's noise budget counts that
+term too. It also holds the noise of the bench's bias legs, which took the estimate from 171 to
+203 uV at tt when they replaced the ideal bench currents and which the model's budget leaves out. The
+part that comes through ibias_p moves both followers alike and would cancel in the double-sampled
+output, which the estimate for two uncorrelated samples does not credit. The sequencer's bench (0 failed
 checks) and reset test (no unknown output in eight parameter sets) pass in the same run.
 
 Anti-eclipse clamp
@@ -404,32 +411,94 @@ reset after a full-scale frame. Each column then reads a dark pixel.
      - ff_hot
      - Limit
    * - Output of the pixel lit through its line (mV)
-     - @ECLMV@
+     - 428.9
+     - 240.8
+     - 491.5
      -
    * - Output of the saturated pixel (mV)
-     - @SATMV@
+     - 726.4
+     - 458.2
+     - 837.0
      -
    * - Full-scale output (mV)
-     - @FSMV@
+     - 215.7
+     - 212.9
+     - 215.4
      -
    * - Smaller of the two outputs over full scale
-     - @ECL3@
+     - 1.99
+     - 1.13
+     - 2.28
      - at least 1.0
    * - Dark line after either, against the same line after full scale (mV)
-     - @AFTER3@
+     - 0.039
+     - 0.013
+     - 0.082
      - 1.0
    * - Clamp current at the lowest normal reset sample (nA)
-     - @CLAMPNA@
+     - 2.25
+     - 2.55
+     - 2.00
      -
    * - Clamp current over the load current (%)
-     - @SHARE3@
+     - 0.045
+     - 0.052
+     - 0.039
      - 0.15
 
-These figures are from the run of ``.ci/run`` on a clean clone of commit @RUN@ (schematic pixel,
+These figures are from the run of ``.ci/run`` on a clean clone of commit 456a7c6 (schematic pixel,
 clamp and clamp reference, readout core extracted). The three ratio rows are judged as the project's
 own rows eclipse, after_saturated and clamp_share. The kit photodiode model does not converge in
 forward bias, so the bench's light on the two bright pixels fades out over the last 100 mV above
 ground, where silicon would take it in the junction's forward conduction.
+
+The eclipse and power benches were also run once at the seven crossings of ``make crossings``
+(``signoff sim crossings/zebcolumn.toml eclipse power`` at each, circuits of 456a7c6, outside CI), and
+every row was met there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Smaller output over full scale
+     - Line after (mV)
+     - Clamp share (%)
+     - Power-down current (nA)
+   * - ss_cold
+     - 1.13
+     - 0.013
+     - 0.052
+     - 1.3
+   * - ff_hot_1v62
+     - 2.02
+     - 0.057
+     - 0.056
+     - 23.0
+   * - sf_cold
+     - 1.86
+     - 0.026
+     - 0.046
+     - 1.4
+   * - fs_hot_1v62
+     - 1.41
+     - 0.041
+     - 0.058
+     - 18.2
+   * - fs_hot_1v98
+     - 1.74
+     - 0.042
+     - 0.042
+     - 27.0
+   * - ss_cold_rc_low
+     - 1.13
+     - 0.024
+     - 0.052
+     - 1.4
+   * - ff_hot_rc_high
+     - 2.16
+     - 0.063
+     - 0.039
+     - 39.9
 
 Power-down with references that stay on
 ---------------------------------------
@@ -461,20 +530,21 @@ bright one as a share of the bright frame's output, both taken against a pixel t
      - Dark-frame output after the bright one (mV)
      - Bright-frame output (mV)
    * - tt
-     - 6.29
-     - 13.2
-     - 209.4
+     - 5.47
+     - 11.5
+     - 210.7
    * - ss_cold
-     - 4.90
-     - 10.2
-     - 207.4
+     - 4.08
+     - 8.5
+     - 208.8
    * - ff_hot
-     - 8.00
-     - 16.6
-     - 207.9
+     - 7.14
+     - 14.9
+     - 208.1
 
-These figures are printed by ``make lag`` in the run of ``.ci/run`` on a clean clone of commit 67ed83a
-(reference pixel on the schematic, readout core extracted). In trial runs outside the bench, with one
+These figures are printed by ``make lag`` in the run of ``.ci/run`` on a clean clone of commit 456a7c6
+(reference pixel on the schematic, readout core extracted). They were 6.29, 4.90 and 8.00 % at
+67ed83a, before this stage's pixel follower, column wire, clamp and bias legs. In trial runs outside the bench, with one
 to five dark frames ahead of the bright one, the lag grew with their number, since a dark pixel's
 soft-reset level creeps up from frame to frame.
 

@@ -209,10 +209,10 @@ Review of the first circuit
 Review of the finished column and of the second-stage plan
 ----------------------------------------------------------
 
-The findings below that this stage has closed. RR-2 and RR-5 (exposure) and SR-1, SR-2 and SR-4
+The findings below are closed by this stage. RR-2 and RR-5 (exposure) and SR-1, SR-2 and SR-4
 (flushed reset and exposure) belong to the next part of the stage, and the drawing part of RR-1 to
 the slice's layout. They stand as open items in ``signoff/pending``. Figures are from the run of
-``.ci/run`` on a clean clone of commit @RUN@, readout core extracted and the other blocks on the
+``.ci/run`` on a clean clone of commit 456a7c6, readout core extracted and the other blocks on the
 schematic.
 
 .. list-table::
@@ -229,7 +229,7 @@ schematic.
        column, about 1.4 pF, and the column was 19 to 28 % light.
      - the column can't be arrayed
      - The stub carries 1.4 pF of wire, and every row was rerun. The model's column capacitance is
-       now @CCOL@ pF at tt. Acquire's worst figure (@ACQ@ mV) and readout's (@RO@ mV) stay under
+       now 6.01 pF at tt. Acquire's worst figure (0.198 mV) and readout's (0.164 mV) stay under
        half their limit, so the load current stays 5 uA.
      - Every row of ``signoff/zebcolumn.toml``; the drawing part is the open item
        ``slice_layout``.
@@ -242,7 +242,7 @@ schematic.
        ``clamp_reference`` that tracks the soft-reset level. over_range_pixel was removed, and its
        note says what it had judged.
      - ``eclipse`` row: the smaller output of a pixel lit at 100 nA through its line and of a
-       saturated pixel, over the full-scale output, is @ECL@ at tt, ss_cold and ff_hot (at least
+       saturated pixel, over the full-scale output, is 1.99, 1.13 and 2.28 at tt, ss_cold and ff_hot (at least
        1.0).
    * - RR-4
      - The power-down row held only because the benches switched their ideal bias currents off with
@@ -250,7 +250,7 @@ schematic.
      - the power-down row holds only with ideal references
      - load_pd opens ibias_n and pd opens ibias_p through series switches, with the mirror gate at
        vss and vbp at vdd. Every bench feeds both pins from mirror legs that stay on.
-     - ``power`` (power-down current @PD@ nA at ff_hot, the legs counted), ``wake`` (@WAKE@ mV at
+     - ``power`` (power-down current 40.0 nA at ff_hot, the legs counted), ``wake`` (0.162 mV at
        2 us, worst corner).
    * - RR-6
      - The line after a pixel far past the range read about 0.5 mV off its output after a normal
@@ -258,18 +258,21 @@ schematic.
      - a row after a saturated row reads off
      - The eclipse bench reads a dark pixel after the eclipsed and after the saturated pixel and
        sets its output against the same line after a full-scale pixel.
-     - ``after_saturated`` row, @AFTER@ mV at tt, ss_cold and ff_hot (at most 1 mV).
+     - ``after_saturated`` row, 0.039, 0.013 and 0.082 mV at tt, ss_cold and ff_hot (at most 1 mV).
    * - SR-3
      - A follower clamp 50 mV above its level still carries 0.85 to 1.44 uA of the load and moves
        every normal reset sample by 5 to 14 mV, and a minimum clamp adds offset.
      - a clamp margin that moves every normal reset sample
      - The clamp's reference runs at a current density that puts it about 6.5 n vt below the
        soft-reset level, a drop that grows with temperature. The pixel follower went from 10/0.5 to
-       20/0.5, which raised the ss_cold dark column from 0.42 to 0.445 V and leaves the clamped
-       level room above the eclipsed pixel's own sample. The clamp is enabled in every normal line
+       20/0.5, which raised the ss_cold dark column from 0.42 to 0.445 V at the lowest normal reset
+       level (0.46 to 0.49 V after repeated dark resets) and leaves the clamped level room above the
+       eclipsed pixel's own sample. The plan's 0.50 V was not reached. A wider follower would cost
+       more photodiode capacitance (20/0.5 already adds about 23 %), and 0.445 V meets both bounds
+       at ss_cold with the eclipse ratio at 1.13 and the clamp share at 0.052 %. The clamp is enabled in every normal line
        of every bench, so it is in the offset run with its mismatch.
-     - ``clamp_share`` row, @SHARE@ % at tt, ss_cold and ff_hot (at most 0.15 %); ``offset``
-       (@OFF@ mV, 30 samples); ``inl`` and ``acquire`` with the clamp enabled.
+     - ``clamp_share`` row, 0.045, 0.052 and 0.039 % at tt, ss_cold and ff_hot (at most 0.15 %); ``offset``
+       (1.78 mV, 30 samples); ``inl`` and ``acquire`` with the clamp enabled.
 
 Two statements of the review are also made good. The model's read-noise budget now counts the next
 stage's own kT/C, which the .noise estimate holds since it reads at the next stage's capacitor, and

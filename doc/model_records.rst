@@ -3,7 +3,7 @@ Model records
 
 These records come from the column model, whose parameters are taken from block runs at each corner
 (the pixel, column load and test levels as schematics, the readout core extracted from its layout).
-They were made by ``make model-records`` at commit 67ed83a, and this file is written by
+They were made by ``make model-records`` at commit bef3afc, and this file is written by
 zebcolumn/records.py from those runs. Neither record is part of CI.
 
 Linearity
@@ -22,19 +22,19 @@ line through the end points, as a share of the output span, against the specific
      - At swing (mV)
      - Status
    * - tt
-     - 215.90
-     - 0.0693
-     - 145.1
+     - 215.79
+     - 0.0529
+     - 152.9
      - met
    * - ss_cold
-     - 212.75
-     - 0.1811
-     - 136.3
+     - 212.91
+     - 0.1641
+     - 135.3
      - met
    * - ff_hot
-     - 216.48
-     - 0.2078
-     - 83.3
+     - 215.42
+     - 0.3724
+     - 86.3
      - met
 
 Read-noise budget
@@ -43,8 +43,9 @@ Read-noise budget
 Each source is given as rms noise at the double-sampled output at mid-scale. A hold samples kT/C, the
 pixel follower and column load are band-limited by the column and hold capacitance, and each PMOS
 follower with its current source is band-limited by the next stage's sampling capacitor. Channel noise
-takes the long-channel factor of 2/3. The last row is the noise bench's estimate from .noise in the
-same run, for comparison.
+takes the long-channel factor of 2/3. The next stage's own kT/C is counted in the budget, since the
+noise bench reads at the next stage's capacitor and holds it too. The last row is the noise bench's
+estimate from .noise in the same run, for comparison.
 
 .. list-table:: Read noise by source (uV rms)
    :header-rows: 1
@@ -54,34 +55,42 @@ same run, for comparison.
      - ss_cold
      - ff_hot
    * - signal hold kT/C
-     - 61.7
+     - 61.6
      - 53.4
-     - 71.6
+     - 71.5
    * - pixel follower and column load, signal sample
-     - 27.5
-     - 24.5
-     - 31.2
+     - 25.3
+     - 22.5
+     - 28.8
    * - signal follower and its source, next-stage sample
      - 75.3
-     - 64.8
-     - 87.7
+     - 64.9
+     - 87.6
+   * - signal next-stage kT/C
+     - 65.2
+     - 56.3
+     - 76.0
    * - reset hold kT/C
      - 61.8
      - 53.5
-     - 71.8
+     - 71.7
    * - pixel follower and column load, reset sample
-     - 27.6
-     - 24.5
-     - 31.3
+     - 25.3
+     - 22.5
+     - 28.9
    * - reset follower and its source, next-stage sample
      - 75.3
-     - 64.8
-     - 87.7
+     - 64.9
+     - 87.6
+   * - reset next-stage kT/C
+     - 65.2
+     - 56.3
+     - 76.0
    * - model total
-     - 143.2
-     - 123.8
-     - 166.2
+     - 169.6
+     - 146.6
+     - 197.0
    * - noise bench, .noise estimate
-     - 171.1
-     - 141.3
-     - 206.7
+     - 203.1
+     - 167.0
+     - 243.2

@@ -98,7 +98,11 @@ ss_cold and 7.14 % at ff_hot (core extracted). The datasheet is `doc/datasheet.r
 Records outside CI, each with its generator and the commits of its runs. The mismatch records ran
 on the core before its hold shielding (see the note on hold-to-hold coupling) and were not run again
 after it. In nominal runs at ff_hot the shielding took the test levels' deviation from 1.23 to
-0.066 mV and the testmode exit error from 1.76 to 0.25 mV.
+0.066 mV and the testmode exit error from 1.76 to 0.25 mV. The crossings, the offset budget and the
+mismatch records were made before the 1.4 pF column wire, the 20/0.5 pixel follower, the clamp and
+the bias legs, and were not run again with them, except the eclipse and power benches at the seven
+crossings (see the datasheet). The model records and the datasheet's curves were made again at
+bef3afc, whose circuits and benches are those of 456a7c6.
 
 | Record | Document | Made by |
 |---|---|---|
@@ -131,8 +135,10 @@ in `signoff/`, the pytest tests, the lag bench at three corners and the open ite
 
     .ci/run
 
-It took 1675 s on 8 cores in the run above, with nothing else running, and it passes with an empty
-HOME. Later runs on clean clones took 1844 s (54db0af) and 1575 s (1bbb14f), with the same figures.
+It took 1777 s on 8 cores in the run above, with nothing else running, just under the 30-minute aim,
+and it passes with an empty HOME. The column's configuration sets most of that time (1187 s of benches and
+541 s of planted faults). The core's configuration runs beside it, and the lag corners and the tests
+follow.
 
 The core's GDS is written to `build/layout/readout_core.gds` by `make layout`, and its picture in
 `doc/` by `make layout-png`. No GDS or extraction is committed.
@@ -173,7 +179,7 @@ datasheet's curves also need the packages in `doc/requirements.txt`.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells pixel3t, column_load, sample_hold, pmos_follower, test_levels |
+| `xschem/` | leaf cells pixel3t, column_load, sample_hold, pmos_follower, test_levels, eclipse_clamp, clamp_reference, bias_switch |
 | `spice/` | readout_core and the zebcolumn slice |
 | `layout/` | the readout_core layout script and the script that draws its picture |
 | `rtl/` | the sequencer |
