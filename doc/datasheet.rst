@@ -552,8 +552,9 @@ Curves
 ------
 
 The curves are drawn by ``make datasheet-plots`` (generator ``zebcolumn/datasheet_plots.py``) from
-runs of the readout, inl, wake, testmode and model benches at three corners at commit 67ed83a, with
-the readout core extracted and the pixel, load and test levels on the schematic. The model curves come
+runs of the readout, inl, wake, testmode and model benches at three corners at commit bef3afc, whose
+circuits and benches are those of 456a7c6, with the readout core extracted and the other blocks on
+the schematic. The model curves come
 from the model bench of the same runs.
 
 Each follower output in its 1 us sample window, on the bright line of the readout bench at tt, against
@@ -565,9 +566,10 @@ previous line's dark level, is within 1 mV of its settled value about 0.6 us aft
 
 INL against the photodiode swing, as a share of the output span, for the nine lines of the inl bench
 (transistors) and the model over 256 levels. At ff_hot the photodiodes' dark current adds to every
-line, so the transistors' swings run from about 50 to 300 mV, while the model's run from 0 to 250 mV
-below the dark level. The model's bow at ff_hot lies mostly below 80 mV of swing, where the
-transistor points do not reach.
+line, so the transistors' swings run from about 30 to 285 mV, while the model's run from 0 to 250 mV
+below the dark level. There the model bows by up to 0.37 % near 85 mV of swing, where the transistor
+points bow by about 0.1 %. That difference is not explained yet and stays open with the exposure
+control, which lets the inl bench span the same range at 85 C.
 
 .. image:: datasheet_inl.png
    :alt: INL against photodiode swing
