@@ -559,7 +559,8 @@ from the model bench of the same runs.
 
 Each follower output in its 1 us sample window, on the bright line of the readout bench at tt, against
 the value just before its switch opens. The signal sample, which follows the column down from the
-previous line's dark level, is within 1 mV of its settled value about 0.6 us after the switch closes.
+previous line's dark level, is within 1 mV of its settled value about 0.75 us after the switch closes,
+later than the 0.6 us before the column carried the 1.4 pF of wire of a 15 um pixel.
 
 .. image:: datasheet_settling.png
    :alt: follower outputs settling in their sample windows
