@@ -6,7 +6,7 @@ MAGIC ?= magic
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 
-CELLS := pixel3t column_load sample_hold pmos_follower test_levels bias_switch eclipse_clamp clamp_reference
+CELLS := pixel3t column_load sample_hold pmos_follower test_levels bias_switch eclipse_clamp clamp_reference reset_drain
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 # sequencer builds for the benches: name, rows, hold and wake in 20 ns cycles

@@ -4,9 +4,10 @@
 .include $ROOT/benches/include/column_bench.sp
 
 * the column under test, a whole slice
-.subckt acquire_column col shs shr ae_en ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd vss
+.subckt acquire_column col shs shr ae_en ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b flush vrd
++ vdd vss
 xcolumn col shs shr vss vss vss ae_en vss vss vss vss vss vss vss vss
-+ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd vss column_bench
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b flush vrd vdd vss column_bench
 .ends
 
 .include $ROOT/benches/include/acquire_lines.sp

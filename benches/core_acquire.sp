@@ -1,15 +1,18 @@
 * core_acquire: the readout core alone, each hold against its settled reference
 .include $ROOT/build/xschem/pixel3t.spice
 .include $ROOT/build/xschem/column_load.spice
+.include $ROOT/build/xschem/reset_drain.spice
 .include $ROOT/build/xschem/sample_hold.spice
 .include $ROOT/build/xschem/pmos_follower.spice
 .include $ROOT/spice/readout_core.spice
 .include $ROOT/benches/include/column_bench.sp
 
 * the core driven by the column's own parts: pixels, load and array, with the next stage as its load
-.subckt acquire_column col shs shr ae_en ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd vss
+.subckt acquire_column col shs shr ae_en ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b flush vrd
++ vdd vss
 xload col ibias_n vss vdd vss column_load
-xarray col vss array_stub
+xdrain flush col vrd vdd vss reset_drain
+xarray col vrd vss array_stub
 xcore col shs shr ibias_p vss out_sig out_rst vdd vss readout_core
 xnext_signal out_sig next next_b vdd vss next_stage
 xnext_reset out_rst next next_b vdd vss next_stage

@@ -6,7 +6,7 @@
 * line timing
 .param tl=4.62u t0=0.1u tr=0.2n
 .param tshs=40n tshs_open=1.04u trst=1.08u trst_end=1.58u tshr=1.62u tshr_open=2.62u tnext=0.2u
-.param tae_end={tshr_open+20n}
+.param tflush=0.1u tae={trst+tflush+40n} tae_end={tshr_open+20n}
 .param iphoto=2.2n texpose=5.5u thold=20u
 * Every photodiode starts below its reset level, so an unmeasured reset at the run's own corner sets it.
 .param dark_start={vdd-0.6}
@@ -24,8 +24,10 @@ vsel sel_in 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {t0+tl} {vdd} {t0+tl+tr} 0
 + {t1} 0 {t1+tr} {vdd})
 vrst rst_in 0 pwl(0 0 {t0+trst} 0 {t0+trst+tr} {vdd} {t0+trst_end} {vdd} {t0+trst_end+tr} 0
 + {t1+trst} 0 {t1+trst+tr} {vdd} {t1+trst_end} {vdd} {t1+trst_end+tr} 0)
-vae_en ae_en_in 0 pwl(0 0 {t0+trst} 0 {t0+trst+tr} {vdd} {t0+tae_end} {vdd} {t0+tae_end+tr} 0
-+ {t1+trst} 0 {t1+trst+tr} {vdd} {t1+tae_end} {vdd} {t1+tae_end+tr} 0)
+vflush flush_in 0 pwl(0 0 {t0+trst} 0 {t0+trst+tr} {vdd} {t0+trst+tflush} {vdd} {t0+trst+tflush+tr} 0
++ {t1+trst} 0 {t1+trst+tr} {vdd} {t1+trst+tflush} {vdd} {t1+trst+tflush+tr} 0)
+vae_en ae_en_in 0 pwl(0 0 {t0+tae} 0 {t0+tae+tr} {vdd} {t0+tae_end} {vdd} {t0+tae_end+tr} 0
++ {t1+tae} 0 {t1+tae+tr} {vdd} {t1+tae_end} {vdd} {t1+tae_end+tr} 0)
 vshs shs_in 0 pwl(0 0 {t0+tshs} 0 {t0+tshs+tr} {vdd} {t0+tshs_open} {vdd} {t0+tshs_open+tr} 0
 + {t1+tshs} 0 {t1+tshs+tr} {vdd} {t1+tshs_open} {vdd} {t1+tshs_open+tr} 0)
 vshr shr_in 0 pwl(0 0 {t0+tshr} 0 {t0+tshr+tr} {vdd} {t0+tshr_open} {vdd} {t0+tshr_open+tr} 0
@@ -36,20 +38,21 @@ vnext next_in 0 pwl(0 0 {t0+tshr_open+tnext} 0 {t0+tshr_open+tnext+tr} {vdd} {t0
 xbsel sel_in 0 0 vdd_dig vdd_dig sel sky130_fd_sc_hd__buf_2
 xbrst rst_in 0 0 vdd_dig vdd_dig rst sky130_fd_sc_hd__buf_2
 xbae_en ae_en_in 0 0 vdd_dig vdd_dig ae_en sky130_fd_sc_hd__buf_2
+xbflush flush_in 0 0 vdd_dig vdd_dig flush sky130_fd_sc_hd__buf_2
 xbshs shs_in 0 0 vdd_dig vdd_dig shs sky130_fd_sc_hd__buf_2
 xbshr shr_in 0 0 vdd_dig vdd_dig shr sky130_fd_sc_hd__buf_2
 xbnext next_in 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
 xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 
 * pixel exposed between its lines, deselected before the measured line
-xpix diode rst sel col vdd 0 pixel3t
+xpix diode rst sel col vrd vdd 0 pixel3t
 xdiode diode 0 photodiode
 iphoto diode 0 pwl(0 0 {tphoto} 0 {tphoto+10n} {iphoto} {tphoto+texpose} {iphoto} {tphoto+texpose+10n} 0)
 
 * column
 xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr low low low ae_en low low low low low low low low
-+ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 column_bench
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b flush vrd vdd 0 column_bench
 * clamp level of the array
 xclamp vclamp vdd 0 array_clamp
 

@@ -6,7 +6,7 @@
 * line timing of the sequencer, 2 us hold
 .param tl=4.62u t0=0.1u tr=0.2n
 .param tshs=40n tshs_open=1.04u trst=1.08u trst_end=1.58u tshr=1.62u tshr_open=2.62u read=0.1u
-.param tae_end={tshr_open+20n}
+.param tflush=0.1u tae={trst+tflush+40n} tae_end={tshr_open+20n}
 .csparam t0={t0}
 .csparam tl={tl}
 .csparam tshs_open={tshs_open}
@@ -39,7 +39,8 @@ vrst1 rst1_in 0 pwl(0 0 {t0+tl+trst} 0 {t0+tl+trst+tr} {vdd} {t0+tl+trst_end} {v
 + {t0+4*tl+trst} 0 {t0+4*tl+trst+tr} {vdd} {t0+4*tl+trst_end} {vdd} {t0+4*tl+trst_end+tr} 0)
 vrst2 rst2_in 0 pwl(0 0 {t0+2*tl+trst} 0 {t0+2*tl+trst+tr} {vdd} {t0+2*tl+trst_end} {vdd} {t0+2*tl+trst_end+tr} 0
 + {t0+5*tl+trst} 0 {t0+5*tl+trst+tr} {vdd} {t0+5*tl+trst_end} {vdd} {t0+5*tl+trst_end+tr} 0)
-vae_en ae_en_in 0 pulse(0 {vdd} {t0+trst} {tr} {tr} {tae_end-trst} {tl})
+vae_en ae_en_in 0 pulse(0 {vdd} {t0+tae} {tr} {tr} {tae_end-tae} {tl})
+vflush flush_in 0 pulse(0 {vdd} {t0+trst} {tr} {tr} {tflush} {tl})
 vshs shs_in 0 pulse(0 {vdd} {t0+tshs} {tr} {tr} {tshs_open-tshs} {tl})
 vshr shr_in 0 pulse(0 {vdd} {t0+tshr} {tr} {tr} {tshr_open-tshr} {tl})
 vnext next_in 0 pulse(0 {vdd} {t0+tshr_open+0.2u} {tr} {tr} 1.6u {tl})
@@ -50,6 +51,7 @@ xbrst0 rst0_in 0 0 vdd_dig vdd_dig rst0 sky130_fd_sc_hd__buf_2
 xbrst1 rst1_in 0 0 vdd_dig vdd_dig rst1 sky130_fd_sc_hd__buf_2
 xbrst2 rst2_in 0 0 vdd_dig vdd_dig rst2 sky130_fd_sc_hd__buf_2
 xbae_en ae_en_in 0 0 vdd_dig vdd_dig ae_en sky130_fd_sc_hd__buf_2
+xbflush flush_in 0 0 vdd_dig vdd_dig flush sky130_fd_sc_hd__buf_2
 xbshs shs_in 0 0 vdd_dig vdd_dig shs sky130_fd_sc_hd__buf_2
 xbshr shr_in 0 0 vdd_dig vdd_dig shr sky130_fd_sc_hd__buf_2
 xbnext next_in 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
@@ -63,28 +65,28 @@ vref_lo ref_lo 0 0.5
 xclamp vclamp vdd 0 array_clamp
 
 * one column with its three pixels; the drain of row 1 is brought out for its current
-.subckt eclipse_column out_sig out_rst diode1 drain1 col sel0 sel1 sel2 rst0 rst1 rst2 shs shr ae_en vclamp
+.subckt eclipse_column out_sig out_rst diode1 drain1 col sel0 sel1 sel2 rst0 rst1 rst2 shs shr ae_en flush vclamp
 + ref_hi ref_lo next next_b vdd vss
-xpix0 diode0 rst0 sel0 col vdd vss pixel3t
-xpix1 diode1 rst1 sel1 col drain1 vss pixel3t
-xpix2 diode2 rst2 sel2 col vdd vss pixel3t
+xpix0 diode0 rst0 sel0 col vrd vdd vss pixel3t
+xpix1 diode1 rst1 sel1 col vrd drain1 vss pixel3t
+xpix2 diode2 rst2 sel2 col vrd vdd vss pixel3t
 xdiode0 diode0 vss photodiode
 xdiode1 diode1 vss photodiode
 xdiode2 diode2 vss photodiode
 xbias_legs ibias_n ibias_p vdd vdd vss bias_legs
 xcolumn col shs shr vss vss vss ae_en vss vss vss vss vss vss vss vss
-+ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd vss column_bench
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b flush vrd vdd vss column_bench
 .ends
 
 vdrain_eclipsed vdd drain_eclipsed 0
 vdrain_full_scale vdd drain_full_scale 0
 vdrain_saturated vdd drain_saturated 0
 xeclipsed out_sig_eclipsed out_rst_eclipsed diode_eclipsed drain_eclipsed col_eclipsed sel0 sel1 sel2 rst0 rst1 rst2
-+ shs shr ae_en vclamp ref_hi ref_lo next next_b vdd 0 eclipse_column
++ shs shr ae_en flush vclamp ref_hi ref_lo next next_b vdd 0 eclipse_column
 xfull_scale out_sig_full_scale out_rst_full_scale diode_full_scale drain_full_scale col_full_scale sel0 sel1 sel2
-+ rst0 rst1 rst2 shs shr ae_en vclamp ref_hi ref_lo next next_b vdd 0 eclipse_column
++ rst0 rst1 rst2 shs shr ae_en flush vclamp ref_hi ref_lo next next_b vdd 0 eclipse_column
 xsaturated out_sig_saturated out_rst_saturated diode_saturated drain_saturated col_saturated sel0 sel1 sel2
-+ rst0 rst1 rst2 shs shr ae_en vclamp ref_hi ref_lo next next_b vdd 0 eclipse_column
++ rst0 rst1 rst2 shs shr ae_en flush vclamp ref_hi ref_lo next next_b vdd 0 eclipse_column
 
 * light on row 1 after its first-pass reset
 * The kit photodiode model stops converging once forward biased by a few hundred millivolts, so the

@@ -33,9 +33,10 @@ xclk clk d_clk control_input
 xrst_n rst_n d_rst_n control_input
 xrun run d_run control_input
 xtest low d_test_mode control_input
-aseq [d_clk d_rst_n d_run d_test_mode]
+xreset_mode low d_reset_mode control_input
+aseq [d_clk d_rst_n d_run d_test_mode d_reset_mode]
 + [d_pd d_load_pd d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
-+  d_rst11 d_rst10 d_rst9 d_rst8 d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_shs d_shr d_ae_en d_test_en
++  d_rst11 d_rst10 d_rst9 d_rst8 d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_flush d_shs d_shr d_ae_en d_test_en
 +  d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0] sequencer_inl
 xbpd d_pd pd vdd_dig 0 phase_buffer
 xbload_pd d_load_pd load_pd vdd_dig 0 phase_buffer
@@ -66,6 +67,7 @@ xbrst11 d_rst11 rst11 vdd_dig 0 phase_buffer
 xbshs d_shs shs vdd_dig 0 phase_buffer
 xbshr d_shr shr vdd_dig 0 phase_buffer
 xbae_en d_ae_en ae_en vdd_dig 0 phase_buffer
+xbflush d_flush flush vdd_dig 0 phase_buffer
 xbtest_en d_test_en test_en vdd_dig 0 phase_buffer
 xbtap0 d_tap0 tap0 vdd_dig 0 phase_buffer
 xbtap1 d_tap1 tap1 vdd_dig 0 phase_buffer
@@ -96,18 +98,18 @@ bflow diode vss i={current}*v(shape,vss)/(1+1.65m*(temper-27))
 
 * rows 0 to 8 measured, row k integrating k steps; rows 9 and 10 dark for the history, row 11 dark so
 * that row 0 follows a dark line; every row read twice, the first pass unmeasured
-xpix0 diode0 rst0 sel0 col drain0 0 pixel3t
-xpix1 diode1 rst1 sel1 col drain1 0 pixel3t
-xpix2 diode2 rst2 sel2 col drain2 0 pixel3t
-xpix3 diode3 rst3 sel3 col drain3 0 pixel3t
-xpix4 diode4 rst4 sel4 col drain4 0 pixel3t
-xpix5 diode5 rst5 sel5 col drain5 0 pixel3t
-xpix6 diode6 rst6 sel6 col drain6 0 pixel3t
-xpix7 diode7 rst7 sel7 col drain7 0 pixel3t
-xpix8 diode8 rst8 sel8 col drain8 0 pixel3t
-xpix9 diode9 rst9 sel9 col vdd 0 pixel3t
-xpix10 diode10 rst10 sel10 col vdd 0 pixel3t
-xpix11 diode11 rst11 sel11 col vdd 0 pixel3t
+xpix0 diode0 rst0 sel0 col vrd drain0 0 pixel3t
+xpix1 diode1 rst1 sel1 col vrd drain1 0 pixel3t
+xpix2 diode2 rst2 sel2 col vrd drain2 0 pixel3t
+xpix3 diode3 rst3 sel3 col vrd drain3 0 pixel3t
+xpix4 diode4 rst4 sel4 col vrd drain4 0 pixel3t
+xpix5 diode5 rst5 sel5 col vrd drain5 0 pixel3t
+xpix6 diode6 rst6 sel6 col vrd drain6 0 pixel3t
+xpix7 diode7 rst7 sel7 col vrd drain7 0 pixel3t
+xpix8 diode8 rst8 sel8 col vrd drain8 0 pixel3t
+xpix9 diode9 rst9 sel9 col vrd vdd 0 pixel3t
+xpix10 diode10 rst10 sel10 col vrd vdd 0 pixel3t
+xpix11 diode11 rst11 sel11 col vrd vdd 0 pixel3t
 vdrain0 vdd drain0 0
 vdrain1 vdd drain1 0
 vdrain2 vdd drain2 0
@@ -141,7 +143,7 @@ xlight8 diode8 0 photocurrent start={t0+8*tl+trst_end+tstart} current={8*istep}
 * dut column
 xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr pd load_pd test_en ae_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 column_bench
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b flush vrd vdd 0 column_bench
 
 * follower current source replica, drain held at the reset output
 xreplica1 replica ibias_p vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

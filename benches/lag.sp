@@ -7,7 +7,7 @@
 * 2 us hold
 .param tl=4.62u t0=0.1u tr=0.2n
 .param tshs=40n tshs_open=1.04u trst=1.08u trst_end=1.58u tshr=1.62u tshr_open=2.62u read=0.1u
-.param tae_end={tshr_open+20n}
+.param tflush=0.1u tae={trst+tflush+40n} tae_end={tshr_open+20n}
 .csparam t0={t0}
 .csparam tl={tl}
 .csparam tshs_open={tshs_open}
@@ -32,13 +32,15 @@ vlow low 0 0
 * phases: the row stays selected, as in a one-row array
 vsel sel_in 0 pwl(0 0 {t0} 0 {t0+tr} {vdd})
 vrst rst_in 0 pulse(0 {vdd} {t0+trst} {tr} {tr} {trst_end-trst} {tl})
-vae_en ae_en_in 0 pulse(0 {vdd} {t0+trst} {tr} {tr} {tae_end-trst} {tl})
+vae_en ae_en_in 0 pulse(0 {vdd} {t0+tae} {tr} {tr} {tae_end-tae} {tl})
+vflush flush_in 0 pulse(0 {vdd} {t0+trst} {tr} {tr} {tflush} {tl})
 vshs shs_in 0 pulse(0 {vdd} {t0+tshs} {tr} {tr} {tshs_open-tshs} {tl})
 vshr shr_in 0 pulse(0 {vdd} {t0+tshr} {tr} {tr} {tshr_open-tshr} {tl})
 vnext next_in 0 pulse(0 {vdd} {t0+tshr_open+0.2u} {tr} {tr} 1.6u {tl})
 xbsel sel_in 0 0 vdd_dig vdd_dig sel sky130_fd_sc_hd__buf_2
 xbrst rst_in 0 0 vdd_dig vdd_dig rst sky130_fd_sc_hd__buf_2
 xbae_en ae_en_in 0 0 vdd_dig vdd_dig ae_en sky130_fd_sc_hd__buf_2
+xbflush flush_in 0 0 vdd_dig vdd_dig flush sky130_fd_sc_hd__buf_2
 xbshs shs_in 0 0 vdd_dig vdd_dig shs sky130_fd_sc_hd__buf_2
 xbshr shr_in 0 0 vdd_dig vdd_dig shr sky130_fd_sc_hd__buf_2
 xbnext next_in 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
@@ -52,19 +54,20 @@ vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
 * exposed pixel, lit after the reset sample of line 3 until just before line 4
-xpix_exposed diode_exposed rst sel col_exposed vdd 0 pixel3t
+xpix_exposed diode_exposed rst sel col_exposed vrd_exposed vdd 0 pixel3t
 xdiode_exposed diode_exposed 0 photodiode
 ilight diode_exposed 0 pwl(0 0 {tlight} 0 {tlight+10n} {iphoto} {tdark} {iphoto} {tdark+10n} 0)
 xbias_legs_exposed ibias_n_exposed ibias_p_exposed vdd vdd 0 bias_legs
 xexposed col_exposed shs shr low low low ae_en low low low low low low low low
-+ ibias_n_exposed ibias_p_exposed ref_hi ref_lo vclamp out_sig_exposed out_rst_exposed next next_b vdd 0 column_bench
++ ibias_n_exposed ibias_p_exposed ref_hi ref_lo vclamp out_sig_exposed out_rst_exposed next next_b flush vrd_exposed vdd 0
++ column_bench
 
 * dark pixel on the same phases
-xpix_dark diode_dark rst sel col_dark vdd 0 pixel3t
+xpix_dark diode_dark rst sel col_dark vrd_dark vdd 0 pixel3t
 xdiode_dark diode_dark 0 photodiode
 xbias_legs_dark ibias_n_dark ibias_p_dark vdd vdd 0 bias_legs
 xdark col_dark shs shr low low low ae_en low low low low low low low low
-+ ibias_n_dark ibias_p_dark ref_hi ref_lo vclamp out_sig_dark out_rst_dark next next_b vdd 0 column_bench
++ ibias_n_dark ibias_p_dark ref_hi ref_lo vclamp out_sig_dark out_rst_dark next next_b flush vrd_dark vdd 0 column_bench
 
 .ic v(diode_exposed)={dark_start} v(diode_dark)={dark_start}
 * The circuit runs twice, so it steps at 2 ns, which moves lag_pct by about 0.3 % of itself against 1 ns.

@@ -27,13 +27,16 @@ xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 * shot noise, which is no read noise, into the band (about 240 uV at ff_hot through 1 G).
 vdark dark 0 {dark_start} ac 1
 rdark dark diode 10meg noisy=0
-xpix diode rst sel col vdd 0 pixel3t
+xpix diode rst sel col vrd vdd 0 pixel3t
 xdiode diode 0 photodiode
 
 * replica pixel, reset once
 vreplica_reset replica_reset_in 0 pwl(0 0 0.1u 0 0.1002u {vdd} 0.6u {vdd} 0.6002u 0)
 xbreplica_reset replica_reset_in 0 0 vdd_dig vdd_dig replica_reset sky130_fd_sc_hd__buf_2
-xreplica replica_diode replica_reset sel replica_col vdd 0 pixel3t
+vreplica_flush replica_flush_in 0 pwl(0 0 0.1u 0 0.1002u {vdd} 0.2u {vdd} 0.2002u 0)
+xbreplica_flush replica_flush_in 0 0 vdd_dig vdd_dig replica_flush sky130_fd_sc_hd__buf_2
+xreplica_drain replica_flush replica_col replica_vrd vdd 0 reset_drain
+xreplica replica_diode replica_reset sel replica_col replica_vrd vdd 0 pixel3t
 xreplica_diode replica_diode 0 photodiode
 ireplica_load replica_col 0 5u
 .ic v(replica_diode)={dark_start}
@@ -41,7 +44,7 @@ ireplica_load replica_col 0 5u
 * column
 xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr low low low low low low low low low low low low
-+ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 column_bench
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b low vrd vdd 0 column_bench
 * clamp level of the array
 xclamp vclamp vdd 0 array_clamp
 

@@ -29,8 +29,9 @@ xclk clk d_clk control_input
 xrst_n rst_n d_rst_n control_input
 xrun run d_run control_input
 xtest low d_test_mode control_input
-aseq [d_clk d_rst_n d_run d_test_mode]
-+ [d_pd d_load_pd d_sel0 d_rst0 d_shs d_shr d_ae_en d_test_en
+xreset_mode low d_reset_mode control_input
+aseq [d_clk d_rst_n d_run d_test_mode d_reset_mode]
++ [d_pd d_load_pd d_sel0 d_rst0 d_flush d_shs d_shr d_ae_en d_test_en
 +  d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0] sequencer_power
 xbpd d_pd pd vdd_dig 0 phase_buffer
 xbload_pd d_load_pd load_pd vdd_dig 0 phase_buffer
@@ -39,6 +40,7 @@ xbrst0 d_rst0 rst0 vdd_dig 0 phase_buffer
 xbshs d_shs shs vdd_dig 0 phase_buffer
 xbshr d_shr shr vdd_dig 0 phase_buffer
 xbae_en d_ae_en ae_en vdd_dig 0 phase_buffer
+xbflush d_flush flush vdd_dig 0 phase_buffer
 xbtest_en d_test_en test_en vdd_dig 0 phase_buffer
 xbtap0 d_tap0 tap0 vdd_dig 0 phase_buffer
 xbtap1 d_tap1 tap1 vdd_dig 0 phase_buffer
@@ -67,10 +69,10 @@ xbias_legs ibias_n ibias_p vdd vdd_reference 0 bias_legs
 xclamp vclamp vdd_reference 0 array_clamp
 
 * column, row 0 dark
-xpix0 diode0 rst0 sel0 col vdd 0 pixel3t
+xpix0 diode0 rst0 sel0 col vrd vdd 0 pixel3t
 xdiode0 diode0 0 photodiode
 xdut col shs shr pd load_pd test_en ae_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 column_bench
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b flush vrd vdd 0 column_bench
 
 .ic v(diode0)={dark_start}
 .tran 1n {tstop+tpower_down}

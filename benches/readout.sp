@@ -31,8 +31,9 @@ xclk clk d_clk control_input
 xrst_n rst_n d_rst_n control_input
 xrun run d_run control_input
 xtest low d_test_mode control_input
-aseq [d_clk d_rst_n d_run d_test_mode]
-+ [d_pd d_load_pd d_sel2 d_sel1 d_sel0 d_rst2 d_rst1 d_rst0 d_shs d_shr d_ae_en d_test_en
+xreset_mode low d_reset_mode control_input
+aseq [d_clk d_rst_n d_run d_test_mode d_reset_mode]
++ [d_pd d_load_pd d_sel2 d_sel1 d_sel0 d_rst2 d_rst1 d_rst0 d_flush d_shs d_shr d_ae_en d_test_en
 +  d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0] sequencer_readout
 xbpd d_pd pd vdd_dig 0 phase_buffer
 xbload_pd d_load_pd load_pd vdd_dig 0 phase_buffer
@@ -45,6 +46,7 @@ xbrst2 d_rst2 rst2 vdd_dig 0 phase_buffer
 xbshs d_shs shs vdd_dig 0 phase_buffer
 xbshr d_shr shr vdd_dig 0 phase_buffer
 xbae_en d_ae_en ae_en vdd_dig 0 phase_buffer
+xbflush d_flush flush vdd_dig 0 phase_buffer
 xbtest_en d_test_en test_en vdd_dig 0 phase_buffer
 xbtap0 d_tap0 tap0 vdd_dig 0 phase_buffer
 xbtap1 d_tap1 tap1 vdd_dig 0 phase_buffer
@@ -68,9 +70,9 @@ vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
 * dut column: rows 0 to 2 read twice, the first pass unmeasured; row 1 bright
-xpix0 diode0 rst0 sel0 col vdd 0 pixel3t
-xpix1 diode1 rst1 sel1 col vdd 0 pixel3t
-xpix2 diode2 rst2 sel2 col vdd 0 pixel3t
+xpix0 diode0 rst0 sel0 col vrd vdd 0 pixel3t
+xpix1 diode1 rst1 sel1 col vrd vdd 0 pixel3t
+xpix2 diode2 rst2 sel2 col vrd vdd 0 pixel3t
 xdiode0 diode0 0 photodiode
 xdiode1 diode1 0 photodiode
 xdiode2 diode2 0 photodiode
@@ -78,7 +80,7 @@ iphoto1 diode1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {ipho
 + {tm1+tshs_open-tref-0.2u} {iphoto} {tm1+tshs_open-tref-0.2u+10n} 0)
 xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr pd load_pd test_en ae_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 column_bench
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b flush vrd vdd 0 column_bench
 
 * signal-sample references: column k holds a copy of row k, selected and sampling tref before the dut opens
 vwin0 win0_in 0 pwl(0 0 {tm0+tshs_open-tref-40n} 0 {tm0+tshs_open-tref-40n+tr} {vdd} {tm0+tshs_open+0.5u} {vdd} {tm0+tshs_open+0.5u+tr} 0)
@@ -96,9 +98,9 @@ xbrsel2 sel2 win2 0 0 vdd_dig vdd_dig rsel2 sky130_fd_sc_hd__or2_1
 xbrshs0 rshs0_in 0 0 vdd_dig vdd_dig rshs0 sky130_fd_sc_hd__buf_2
 xbrshs1 rshs1_in 0 0 vdd_dig vdd_dig rshs1 sky130_fd_sc_hd__buf_2
 xbrshs2 rshs2_in 0 0 vdd_dig vdd_dig rshs2 sky130_fd_sc_hd__buf_2
-xrpix0 rdiode0 rst0 rsel0 rcol0 vdd 0 pixel3t
-xrpix1 rdiode1 rst1 rsel1 rcol1 vdd 0 pixel3t
-xrpix2 rdiode2 rst2 rsel2 rcol2 vdd 0 pixel3t
+xrpix0 rdiode0 rst0 rsel0 rcol0 rvrd0 vdd 0 pixel3t
+xrpix1 rdiode1 rst1 rsel1 rcol1 rvrd1 vdd 0 pixel3t
+xrpix2 rdiode2 rst2 rsel2 rcol2 rvrd2 vdd 0 pixel3t
 xrdiode0 rdiode0 0 photodiode
 xrdiode1 rdiode1 0 photodiode
 xrdiode2 rdiode2 0 photodiode
@@ -108,11 +110,11 @@ xbias_legs0 ribias_n0 ribias_p0 vdd vdd 0 bias_legs
 xbias_legs1 ribias_n1 ribias_p1 vdd vdd 0 bias_legs
 xbias_legs2 ribias_n2 ribias_p2 vdd vdd 0 bias_legs
 xref0 rcol0 rshs0 low pd load_pd low ae_en low low low low low low low low
-+ ribias_n0 ribias_p0 ref_hi ref_lo vclamp rout_sig0 rout_rst0 next next_b vdd 0 column_bench
++ ribias_n0 ribias_p0 ref_hi ref_lo vclamp rout_sig0 rout_rst0 next next_b flush rvrd0 vdd 0 column_bench
 xref1 rcol1 rshs1 low pd load_pd low ae_en low low low low low low low low
-+ ribias_n1 ribias_p1 ref_hi ref_lo vclamp rout_sig1 rout_rst1 next next_b vdd 0 column_bench
++ ribias_n1 ribias_p1 ref_hi ref_lo vclamp rout_sig1 rout_rst1 next next_b flush rvrd1 vdd 0 column_bench
 xref2 rcol2 rshs2 low pd load_pd low ae_en low low low low low low low low
-+ ribias_n2 ribias_p2 ref_hi ref_lo vclamp rout_sig2 rout_rst2 next next_b vdd 0 column_bench
++ ribias_n2 ribias_p2 ref_hi ref_lo vclamp rout_sig2 rout_rst2 next next_b flush rvrd2 vdd 0 column_bench
 
 * reset-sample references: cores on a buffered copy of the dut column, which leaves the pixel's
 * reset undisturbed, since a hold closed across the soft reset would load it

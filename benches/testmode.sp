@@ -31,9 +31,9 @@ xrun run d_run control_input
 xtest_mode test_mode d_test_mode control_input
 xreference_run reference_run d_reference_run control_input
 aseq [d_clk d_rst_n d_run d_test_mode d_reference_run]
-+ [d_pd d_load_pd d_sel0 d_rst0 d_shs d_shr d_ae_en d_test_en
++ [d_pd d_load_pd d_sel0 d_rst0 d_flush d_shs d_shr d_ae_en d_test_en
 +  d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0
-+  d_rpd d_rload_pd d_rsel0 d_rrst0 d_rshs d_rshr d_rae_en] sequencer_testmode
++  d_rpd d_rload_pd d_rsel0 d_rrst0 d_rflush d_rshs d_rshr d_rae_en] sequencer_testmode
 xbpd d_pd pd vdd_dig 0 phase_buffer
 xbload_pd d_load_pd load_pd vdd_dig 0 phase_buffer
 xbsel0 d_sel0 sel0 vdd_dig 0 phase_buffer
@@ -41,6 +41,7 @@ xbrst0 d_rst0 line_rst0 vdd_dig 0 phase_buffer
 xbshs d_shs shs vdd_dig 0 phase_buffer
 xbshr d_shr shr vdd_dig 0 phase_buffer
 xbae_en d_ae_en ae_en vdd_dig 0 phase_buffer
+xbflush d_flush flush vdd_dig 0 phase_buffer
 xbtest_en d_test_en test_en vdd_dig 0 phase_buffer
 xbtap0 d_tap0 tap0 vdd_dig 0 phase_buffer
 xbtap1 d_tap1 tap1 vdd_dig 0 phase_buffer
@@ -57,6 +58,7 @@ xbrrst0 d_rrst0 line_rrst0 vdd_dig 0 phase_buffer
 xbrshs d_rshs rshs vdd_dig 0 phase_buffer
 xbrshr d_rshr rshr vdd_dig 0 phase_buffer
 xbrae_en d_rae_en rae_en vdd_dig 0 phase_buffer
+xbrflush d_rflush rflush vdd_dig 0 phase_buffer
 
 * first reset of both row 0 pixels, together and unmeasured, before run
 * Every photodiode starts below its reset level, so this reset at the run's own corner sets it.
@@ -78,18 +80,18 @@ xreferences ref_hi ref_lo vdd vdd_dig 0 test_references
 xclamp vclamp vdd 0 array_clamp
 
 * dut column, row 0 dark and read only after test mode
-xpix0 diode0 rst0 sel0 col vdd 0 pixel3t
+xpix0 diode0 rst0 sel0 col vrd vdd 0 pixel3t
 xdiode0 diode0 0 photodiode
 xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr pd load_pd test_en ae_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
-+ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 column_bench
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b flush vrd vdd 0 column_bench
 
 * reference column, its dark row read at the same time
-xrpix0 rdiode0 rrst0 rsel0 rcol vdd 0 pixel3t
+xrpix0 rdiode0 rrst0 rsel0 rcol rvrd vdd 0 pixel3t
 xrdiode0 rdiode0 0 photodiode
 xbias_legs_reference ribias_n ribias_p vdd vdd 0 bias_legs
 xref rcol rshs rshr rpd rload_pd low rae_en low low low low low low low low
-+ ribias_n ribias_p ref_hi ref_lo vclamp rout_sig rout_rst next next_b vdd 0 column_bench
++ ribias_n ribias_p ref_hi ref_lo vclamp rout_sig rout_rst next next_b rflush rvrd vdd 0 column_bench
 
 .ic v(diode0)={dark_start} v(rdiode0)={dark_start} v(xreferences.diode)={dark_start}
 .tran 1n {tnormal+tshr_open+0.2u}

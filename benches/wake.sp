@@ -32,9 +32,9 @@ xrun_2us run_2us d_run_2us control_input
 xrun_1us run_1us d_run_1us control_input
 xrun_reference run_reference d_run_reference control_input
 aseq [d_clk d_rst_n d_run_2us d_run_1us d_run_reference]
-+ [d_pd_2us d_load_pd_2us d_sel_2us d_rst_2us d_shs_2us d_shr_2us d_ae_en_2us
-+  d_pd_1us d_load_pd_1us d_sel_1us d_rst_1us d_shs_1us d_shr_1us d_ae_en_1us
-+  d_pd_reference d_load_pd_reference d_sel_reference d_rst_reference d_shs_reference d_shr_reference d_ae_en_reference] sequencer_wake
++ [d_pd_2us d_load_pd_2us d_sel_2us d_rst_2us d_flush_2us d_shs_2us d_shr_2us d_ae_en_2us
++  d_pd_1us d_load_pd_1us d_sel_1us d_rst_1us d_flush_1us d_shs_1us d_shr_1us d_ae_en_1us
++  d_pd_reference d_load_pd_reference d_sel_reference d_rst_reference d_flush_reference d_shs_reference d_shr_reference d_ae_en_reference] sequencer_wake
 xbpd_2us d_pd_2us pd_2us vdd_dig 0 phase_buffer
 xbload_pd_2us d_load_pd_2us load_pd_2us vdd_dig 0 phase_buffer
 xbsel_2us d_sel_2us sel_2us vdd_dig 0 phase_buffer
@@ -42,6 +42,7 @@ xbrst_2us d_rst_2us line_rst_2us vdd_dig 0 phase_buffer
 xbshs_2us d_shs_2us shs_2us vdd_dig 0 phase_buffer
 xbshr_2us d_shr_2us shr_2us vdd_dig 0 phase_buffer
 xbae_en_2us d_ae_en_2us ae_en_2us vdd_dig 0 phase_buffer
+xbflush_2us d_flush_2us flush_2us vdd_dig 0 phase_buffer
 xbpd_1us d_pd_1us pd_1us vdd_dig 0 phase_buffer
 xbload_pd_1us d_load_pd_1us load_pd_1us vdd_dig 0 phase_buffer
 xbsel_1us d_sel_1us sel_1us vdd_dig 0 phase_buffer
@@ -49,6 +50,7 @@ xbrst_1us d_rst_1us line_rst_1us vdd_dig 0 phase_buffer
 xbshs_1us d_shs_1us shs_1us vdd_dig 0 phase_buffer
 xbshr_1us d_shr_1us shr_1us vdd_dig 0 phase_buffer
 xbae_en_1us d_ae_en_1us ae_en_1us vdd_dig 0 phase_buffer
+xbflush_1us d_flush_1us flush_1us vdd_dig 0 phase_buffer
 xbpd_reference d_pd_reference pd_reference vdd_dig 0 phase_buffer
 xbload_pd_reference d_load_pd_reference load_pd_reference vdd_dig 0 phase_buffer
 xbsel_reference d_sel_reference sel_reference vdd_dig 0 phase_buffer
@@ -56,6 +58,7 @@ xbrst_reference d_rst_reference line_rst_reference vdd_dig 0 phase_buffer
 xbshs_reference d_shs_reference shs_reference vdd_dig 0 phase_buffer
 xbshr_reference d_shr_reference shr_reference vdd_dig 0 phase_buffer
 xbae_en_reference d_ae_en_reference ae_en_reference vdd_dig 0 phase_buffer
+xbflush_reference d_flush_reference flush_reference vdd_dig 0 phase_buffer
 
 * first reset of the three pixels, together and unmeasured, in power-down
 * Every photodiode starts below its reset level, so this reset at the run's own corner sets it.
@@ -83,20 +86,20 @@ xbias_legs_1us ibias_n_1us ibias_p_1us vdd vdd 0 bias_legs
 xbias_legs_reference ibias_n_reference ibias_p_reference vdd vdd 0 bias_legs
 
 * three dark pixels with the same history, one a column
-xpixel_2us diode_2us rst_2us sel_2us col_2us vdd 0 pixel3t
-xpixel_1us diode_1us rst_1us sel_1us col_1us vdd 0 pixel3t
-xpixel_reference diode_reference rst_reference sel_reference col_reference vdd 0 pixel3t
+xpixel_2us diode_2us rst_2us sel_2us col_2us vrd_2us vdd 0 pixel3t
+xpixel_1us diode_1us rst_1us sel_1us col_1us vrd_1us vdd 0 pixel3t
+xpixel_reference diode_reference rst_reference sel_reference col_reference vrd_reference vdd 0 pixel3t
 xdiode_2us diode_2us 0 photodiode
 xdiode_1us diode_1us 0 photodiode
 xdiode_reference diode_reference 0 photodiode
 
 * columns
 xcolumn_2us col_2us shs_2us shr_2us pd_2us load_pd_2us low ae_en_2us low low low low low low low low
-+ ibias_n_2us ibias_p_2us ref_hi ref_lo vclamp out_sig_2us out_rst_2us next next_b vdd 0 column_bench
++ ibias_n_2us ibias_p_2us ref_hi ref_lo vclamp out_sig_2us out_rst_2us next next_b flush_2us vrd_2us vdd 0 column_bench
 xcolumn_1us col_1us shs_1us shr_1us pd_1us load_pd_1us low ae_en_1us low low low low low low low low
-+ ibias_n_1us ibias_p_1us ref_hi ref_lo vclamp out_sig_1us out_rst_1us next next_b vdd 0 column_bench
++ ibias_n_1us ibias_p_1us ref_hi ref_lo vclamp out_sig_1us out_rst_1us next next_b flush_1us vrd_1us vdd 0 column_bench
 xcolumn_reference col_reference shs_reference shr_reference pd_reference load_pd_reference low ae_en_reference low low low low low low low low
-+ ibias_n_reference ibias_p_reference ref_hi ref_lo vclamp out_sig_reference out_rst_reference next next_b vdd 0 column_bench
++ ibias_n_reference ibias_p_reference ref_hi ref_lo vclamp out_sig_reference out_rst_reference next next_b flush_reference vrd_reference vdd 0 column_bench
 
 .ic v(diode_2us)={dark_start} v(diode_1us)={dark_start} v(diode_reference)={dark_start}
 .tran 1n {opening-tshs_open+tshr_open+0.2u}

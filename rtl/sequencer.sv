@@ -5,6 +5,7 @@ module sequencer #(
   parameter int GAP_CYCLES    = 2,
   parameter int SAMPLE_CYCLES = 50,
   parameter int RESET_CYCLES  = 25,
+  parameter int FLUSH_CYCLES  = 5,
   parameter int HOLD_CYCLES   = 1000,
   parameter int WAKE_CYCLES   = 100
 ) (
@@ -12,10 +13,12 @@ module sequencer #(
   input  logic            rst_n,
   input  logic            run,
   input  logic            test_mode,
+  input  logic            reset_mode,
   output logic            pd,
   output logic            load_pd,
   output logic [ROWS-1:0] sel,
   output logic [ROWS-1:0] rst,
+  output logic            flush,
   output logic            shs,
   output logic            shr,
   output logic            ae_en,
@@ -28,8 +31,10 @@ module sequencer #(
   localparam int SHS_OFF     = SHS_ON + SAMPLE_CYCLES;
   localparam int RST_ON      = SHS_OFF + GAP_CYCLES;
   localparam int RST_OFF     = RST_ON + RESET_CYCLES;
+  localparam int FLUSH_OFF   = RST_ON + FLUSH_CYCLES;
   localparam int SHR_ON      = RST_OFF + GAP_CYCLES;
   localparam int SHR_OFF     = SHR_ON + SAMPLE_CYCLES;
+  localparam int CLAMP_ON    = FLUSH_OFF + GAP_CYCLES;
   localparam int CLAMP_OFF   = SHR_OFF + 1;
   localparam int LINE_CYCLES = SHR_OFF + HOLD_CYCLES;
 
@@ -40,6 +45,10 @@ module sequencer #(
   // with the power up before the line starts, a short one starts the line first.
   localparam int WAIT_CYCLES  = WAKE_CYCLES > SHS_OFF ? WAKE_CYCLES - SHS_OFF : 0;
   localparam int EARLY_CYCLES = WAKE_CYCLES < SHS_OFF ? SHS_OFF - WAKE_CYCLES : 0;
+
+  // the flush must end inside the reset, so that vrd is back at vdd before rst falls
+  if (FLUSH_CYCLES >= RESET_CYCLES)
+    $error("FLUSH_CYCLES must be below RESET_CYCLES");
 
   localparam int COUNT_WIDTH = $clog2((LINE_CYCLES > WAIT_CYCLES ? LINE_CYCLES : WAIT_CYCLES) + 1);
   localparam int LINE_WIDTH  = $clog2(ROWS > 8 ? ROWS : 8);
@@ -54,9 +63,10 @@ module sequencer #(
   logic [COUNT_WIDTH-1:0] count, count_next;
   logic [LINE_WIDTH-1:0]  line, line_next;
   logic                   start;
+  logic                   soft_mode, soft_mode_next;
 
   logic            pd_next, load_pd_next, test_next;
-  logic            shs_next, shr_next, ae_en_next;
+  logic            shs_next, shr_next, ae_en_next, flush_next;
   logic [ROWS-1:0] sel_next, rst_next;
   logic [7:0]      tap_next;
 
@@ -68,7 +78,8 @@ module sequencer #(
     pd_next      = pd;
     load_pd_next = load_pd;
     test_next    = test_en;
-    start        = 1'b0;
+    soft_mode_next = soft_mode;
+    start          = 1'b0;
 
     case (state)
       IDLE: begin
@@ -76,6 +87,7 @@ module sequencer #(
         if (run) begin
           line_next = '0;
           test_next = test_mode;
+          soft_mode_next = reset_mode;
           if (WAIT_CYCLES > 0) begin
             state_next   = WAKE;
             pd_next      = 1'b0;
@@ -142,6 +154,7 @@ module sequencer #(
     shs_next = 1'b0;
     shr_next = 1'b0;
     ae_en_next = 1'b0;
+    flush_next = 1'b0;
     sel_next = '0;
     rst_next = '0;
     tap_next = '0;
@@ -161,8 +174,14 @@ module sequencer #(
         if (count_next >= COUNT_WIDTH'(RST_ON) && count_next < COUNT_WIDTH'(RST_OFF))
           rst_next = sel_next;
 
-        // The clamp lets go one cycle after shr opens, never on the edge that takes the reset sample.
-        ae_en_next = count_next >= COUNT_WIDTH'(RST_ON) && count_next < COUNT_WIDTH'(CLAMP_OFF);
+        // The flush takes the reset drains and the column to ground for the first cycles of the reset
+        // only, so the soft part that follows sets the reset level from the same start in every frame.
+        flush_next = !soft_mode_next && count_next >= COUNT_WIDTH'(RST_ON)
+                     && count_next < COUNT_WIDTH'(FLUSH_OFF);
+
+        // The clamp waits a gap past the flush slot, in either mode, since the flush holds the column at
+        // ground. It lets go one cycle after shr opens, never on the edge that takes the reset sample.
+        ae_en_next = count_next >= COUNT_WIDTH'(CLAMP_ON) && count_next < COUNT_WIDTH'(CLAMP_OFF);
       end
     end
   end
@@ -175,6 +194,8 @@ module sequencer #(
       pd      <= 1'b1;
       load_pd <= 1'b1;
       test_en <= 1'b0;
+      soft_mode <= 1'b0;
+      flush   <= 1'b0;
       shs     <= 1'b0;
       shr     <= 1'b0;
       ae_en   <= 1'b0;
@@ -188,6 +209,8 @@ module sequencer #(
       pd      <= pd_next;
       load_pd <= load_pd_next;
       test_en <= test_next;
+      soft_mode <= soft_mode_next;
+      flush   <= flush_next;
       shs     <= shs_next;
       shr     <= shr_next;
       ae_en   <= ae_en_next;

@@ -12,7 +12,7 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 mkdir -p "$HOME/.xschem"
 
 # run the cells one at a time with undo kept in memory, as many xschem starts within one second can fail
-for cell in pixel3t column_load sample_hold pmos_follower test_levels bias_switch eclipse_clamp clamp_reference; do
+for cell in pixel3t column_load sample_hold pmos_follower test_levels bias_switch eclipse_clamp clamp_reference reset_drain; do
   xschem -n -s -q -x \
     --rcfile "$root/xschem/xschemrc" \
     --tcl 'set undo_type memory; set top_is_subckt 1' \

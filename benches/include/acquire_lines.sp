@@ -1,7 +1,7 @@
 * line timing, 2 us hold
 .param tl=4.62u t0=2u tr=0.2n
 .param tshs=40n tshs_open=1.04u trst=1.08u trst_end=1.58u tshr=1.62u tshr_open=2.62u
-.param tae_end={tshr_open+20n}
+.param tflush=0.1u tae={trst+tflush+40n} tae_end={tshr_open+20n}
 .param tref=6u
 
 * Every photodiode starts below its reset level, so the first-pass reset at the run's own corner sets it.
@@ -26,7 +26,8 @@ vrst1 rst1_in 0 pwl(0 0 {t0+tl+trst} 0 {t0+tl+trst+tr} {vdd} {t0+tl+trst_end} {v
 + {t0+4*tl+trst} 0 {t0+4*tl+trst+tr} {vdd} {t0+4*tl+trst_end} {vdd} {t0+4*tl+trst_end+tr} 0)
 vrst2 rst2_in 0 pwl(0 0 {t0+2*tl+trst} 0 {t0+2*tl+trst+tr} {vdd} {t0+2*tl+trst_end} {vdd} {t0+2*tl+trst_end+tr} 0
 + {t0+5*tl+trst} 0 {t0+5*tl+trst+tr} {vdd} {t0+5*tl+trst_end} {vdd} {t0+5*tl+trst_end+tr} 0)
-vae_en ae_en_in 0 pulse(0 {vdd} {t0+trst} {tr} {tr} {tae_end-trst} {tl})
+vae_en ae_en_in 0 pulse(0 {vdd} {t0+tae} {tr} {tr} {tae_end-tae} {tl})
+vflush flush_in 0 pulse(0 {vdd} {t0+trst} {tr} {tr} {tflush} {tl})
 vshs shs_in 0 pulse(0 {vdd} {t0+tshs} {tr} {tr} {tshs_open-tshs} {tl})
 vshr shr_in 0 pulse(0 {vdd} {t0+tshr} {tr} {tr} {tshr_open-tshr} {tl})
 vnext next_in 0 pulse(0 {vdd} {t0+tshr_open+0.2u} {tr} {tr} 1.6u {tl})
@@ -57,6 +58,7 @@ xbrst0 rst0_in 0 0 vdd_dig vdd_dig rst0 sky130_fd_sc_hd__buf_2
 xbrst1 rst1_in 0 0 vdd_dig vdd_dig rst1 sky130_fd_sc_hd__buf_2
 xbrst2 rst2_in 0 0 vdd_dig vdd_dig rst2 sky130_fd_sc_hd__buf_2
 xbae_en ae_en_in 0 0 vdd_dig vdd_dig ae_en sky130_fd_sc_hd__buf_2
+xbflush flush_in 0 0 vdd_dig vdd_dig flush sky130_fd_sc_hd__buf_2
 xbshs shs_in 0 0 vdd_dig vdd_dig shs sky130_fd_sc_hd__buf_2
 xbshr shr_in 0 0 vdd_dig vdd_dig shr sky130_fd_sc_hd__buf_2
 xbnext next_in 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
@@ -72,22 +74,22 @@ xbhold_b hold_b_in 0 0 vdd_dig vdd_dig hold_b sky130_fd_sc_hd__buf_2
 xbhold_c hold_c_in 0 0 vdd_dig vdd_dig hold_c sky130_fd_sc_hd__buf_2
 
 * dut column: dark, bright, dark
-xpix0 diode0 rst0 sel0 col vdd 0 pixel3t
-xpix1 diode1 rst1 sel1 col vdd 0 pixel3t
-xpix2 diode2 rst2 sel2 col vdd 0 pixel3t
+xpix0 diode0 rst0 sel0 col vrd vdd 0 pixel3t
+xpix1 diode1 rst1 sel1 col vrd vdd 0 pixel3t
+xpix2 diode2 rst2 sel2 col vrd vdd 0 pixel3t
 xdiode0 diode0 0 photodiode
 xdiode1 diode1 0 photodiode
 xdiode2 diode2 0 photodiode
 iphoto1 diode1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {iphoto} {tm1+tshs_open-tref-0.2u} {iphoto} {tm1+tshs_open-tref-0.2u+10n} 0)
 xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
-xdut col shs shr ae_en ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b vdd 0 acquire_column
+xdut col shs shr ae_en ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b flush vrd vdd 0 acquire_column
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
 * reference columns, one a row
-xrpix0 rdiode0 rst0 rsel0 rcol0 vdd 0 pixel3t
-xrpix1 rdiode1 rst1 rsel1 rcol1 vdd 0 pixel3t
-xrpix2 rdiode2 rst2 rsel2 rcol2 vdd 0 pixel3t
+xrpix0 rdiode0 rst0 rsel0 rcol0 rvrd0 vdd 0 pixel3t
+xrpix1 rdiode1 rst1 rsel1 rcol1 rvrd1 vdd 0 pixel3t
+xrpix2 rdiode2 rst2 rsel2 rcol2 rvrd2 vdd 0 pixel3t
 xrdiode0 rdiode0 0 photodiode
 xrdiode1 rdiode1 0 photodiode
 xrdiode2 rdiode2 0 photodiode
@@ -95,9 +97,12 @@ irphoto1 rdiode1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {ip
 xbias_legs0 ribias_n0 ribias_p0 vdd vdd 0 bias_legs
 xbias_legs1 ribias_n1 ribias_p1 vdd vdd 0 bias_legs
 xbias_legs2 ribias_n2 ribias_p2 vdd vdd 0 bias_legs
-xref0 rcol0 rshs0 low ae_en ribias_n0 ribias_p0 ref_hi ref_lo vclamp rout_sig0 rout_rst0 next next_b vdd 0 acquire_column
-xref1 rcol1 rshs1 low ae_en ribias_n1 ribias_p1 ref_hi ref_lo vclamp rout_sig1 rout_rst1 next next_b vdd 0 acquire_column
-xref2 rcol2 rshs2 low ae_en ribias_n2 ribias_p2 ref_hi ref_lo vclamp rout_sig2 rout_rst2 next next_b vdd 0 acquire_column
+xref0 rcol0 rshs0 low ae_en ribias_n0 ribias_p0 ref_hi ref_lo vclamp rout_sig0 rout_rst0 next next_b flush rvrd0
++ vdd 0 acquire_column
+xref1 rcol1 rshs1 low ae_en ribias_n1 ribias_p1 ref_hi ref_lo vclamp rout_sig1 rout_rst1 next next_b flush rvrd1
++ vdd 0 acquire_column
+xref2 rcol2 rshs2 low ae_en ribias_n2 ribias_p2 ref_hi ref_lo vclamp rout_sig2 rout_rst2 next next_b flush rvrd2
++ vdd 0 acquire_column
 
 .ic v(diode0)={dark_start} v(diode1)={dark_start} v(diode2)={dark_start}
 + v(rdiode0)={dark_start} v(rdiode1)={dark_start} v(rdiode2)={dark_start}

@@ -7,10 +7,13 @@
 * which leaves the span and the levels' differences unchanged.
 .subckt test_references ref_hi ref_lo vdd vdd_dig vss
 
-* dark pixel, reset in every line's hold
+* dark pixel, flushed and reset in every line's hold
 vpulse pulse vss pulse(0 {vdd} 0.1u 0.2n 0.2n 0.5u 4.62u)
 xbuffer pulse vss vss vdd_dig vdd_dig reset sky130_fd_sc_hd__buf_2
-xpixel diode reset vdd replica vdd vss pixel3t
+vflush_pulse flush_pulse vss pulse(0 {vdd} 0.1u 0.2n 0.2n 0.1u 4.62u)
+xflush_buffer flush_pulse vss vss vdd_dig vdd_dig flush sky130_fd_sc_hd__buf_2
+xdrain flush replica vrd vdd vss reset_drain
+xpixel diode reset vdd replica vrd vdd vss pixel3t
 xphotodiode diode vss photodiode
 
 * column sink, 5 uA from a 1 uA reference

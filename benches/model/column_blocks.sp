@@ -26,17 +26,17 @@ vdrain drain 0 {vdd}
 vsel sel 0 {vdd}
 ipush 0 col 0
 xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
-xpix diode low sel col drain 0 pixel3t
+xpix diode low sel col vrd drain 0 pixel3t
 xcolumn col low low low low low low low low low low low low low low
-+ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst low low vdd 0 column_bench
++ ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst low low low vrd vdd 0 column_bench
 
 * a second column with its load off and no pixel selected, stepped for its capacitance
 vforce forced 0 dc 0.4 pwl(0 0.4 {tstep} 0.4 {tstep+2n} {0.4+step})
 xbias_legs_off ibias_n_off ibias_p_off vdd vdd 0 bias_legs
-xpix_off diode_off low low forced vdd 0 pixel3t
+xpix_off diode_off low low forced vrd_off vdd 0 pixel3t
 vdiode_off diode_off 0 {vdd-0.5}
 xcolumn_off forced low low low vdd low low low low low low low low low low
-+ ibias_n_off ibias_p_off ref_hi ref_lo vclamp out_sig_off out_rst_off low low vdd 0 column_bench
++ ibias_n_off ibias_p_off ref_hi ref_lo vclamp out_sig_off out_rst_off low low low vrd_off vdd 0 column_bench
 
 .control
 set num_threads=1

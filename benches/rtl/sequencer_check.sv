@@ -6,6 +6,7 @@ module sequencer_case #(
   parameter int GAP_CYCLES    = 2,
   parameter int SAMPLE_CYCLES = 50,
   parameter int RESET_CYCLES  = 25,
+  parameter int FLUSH_CYCLES  = 5,
   parameter int HOLD_CYCLES   = 1000,
   parameter int WAKE_CYCLES   = 100,
   parameter int SEED          = 1
@@ -21,8 +22,8 @@ module sequencer_case #(
   localparam int REPORTS     = 10;
 
   logic            clk = 1'b0;
-  logic            rst_n, run, test_mode;
-  logic            pd, load_pd, shs, shr, ae_en, test_en;
+  logic            rst_n, run, test_mode, reset_mode;
+  logic            pd, load_pd, flush, shs, shr, ae_en, test_en;
   logic [ROWS-1:0] sel, rst;
   logic [7:0]      tap;
 
@@ -33,6 +34,7 @@ module sequencer_case #(
     .GAP_CYCLES(GAP_CYCLES),
     .SAMPLE_CYCLES(SAMPLE_CYCLES),
     .RESET_CYCLES(RESET_CYCLES),
+    .FLUSH_CYCLES(FLUSH_CYCLES),
     .HOLD_CYCLES(HOLD_CYCLES),
     .WAKE_CYCLES(WAKE_CYCLES)
   ) dut (
@@ -40,10 +42,12 @@ module sequencer_case #(
     .rst_n(rst_n),
     .run(run),
     .test_mode(test_mode),
+    .reset_mode(reset_mode),
     .pd(pd),
     .load_pd(load_pd),
     .sel(sel),
     .rst(rst),
+    .flush(flush),
     .shs(shs),
     .shr(shr),
     .ae_en(ae_en),
@@ -67,16 +71,18 @@ module sequencer_case #(
   typedef enum {IDLE, NORMAL, TEST} mode_t;
 
   mode_t           mode;
+  logic            soft_reset;
   int              decision, row, level;
   int              power_from, load_from;
   logic            plan_pd [DEPTH], plan_load_pd [DEPTH], plan_test_en [DEPTH];
-  logic            plan_shs [DEPTH], plan_shr [DEPTH], plan_ae_en [DEPTH];
+  logic            plan_flush [DEPTH], plan_shs [DEPTH], plan_shr [DEPTH], plan_ae_en [DEPTH];
   logic [ROWS-1:0] plan_sel [DEPTH], plan_rst [DEPTH], slot_sel [DEPTH];
   logic [7:0]      plan_tap [DEPTH], slot_tap [DEPTH];
 
   // A row or tap that is not already on waits one cycle at the start of its slot.
   task automatic plan(input int n, input logic [ROWS-1:0] want_sel, input logic [7:0] want_tap,
-                      input logic reset, input logic signal, input logic reference, input logic clamp);
+                      input logic reset, input logic drain, input logic signal, input logic reference,
+                      input logic clamp);
     int here, previous;
     here   = n % DEPTH;
     previous = (n + DEPTH - 1) % DEPTH;
@@ -84,6 +90,7 @@ module sequencer_case #(
     plan_pd[here]      = n < power_from;
     plan_load_pd[here] = n < load_from;
     plan_test_en[here] = mode == TEST;
+    plan_flush[here]   = drain;
     plan_shs[here]     = signal;
     plan_shr[here]     = reference;
     plan_ae_en[here]   = clamp;
@@ -96,10 +103,10 @@ module sequencer_case #(
 
   // cycles of one phase, from n on
   task automatic plan_phase(inout int n, input int count, input logic [ROWS-1:0] want_sel,
-                            input logic [7:0] want_tap, input logic reset, input logic signal,
-                            input logic reference, input logic clamp);
+                            input logic [7:0] want_tap, input logic reset, input logic drain,
+                            input logic signal, input logic reference, input logic clamp);
     repeat (count) begin
-      plan(n, want_sel, want_tap, reset, signal, reference, clamp);
+      plan(n, want_sel, want_tap, reset, drain, signal, reference, clamp);
       n++;
     end
   endtask
@@ -107,31 +114,36 @@ module sequencer_case #(
   task automatic plan_line(input int start);
     logic [ROWS-1:0] row_select;
     logic [7:0]      level_tap, top_tap;
-    logic            clamp;
+    logic            clamp, drain;
     int              n;
 
     row_select = mode == NORMAL ? 1 << row : 0;
     level_tap  = mode == TEST ? 1 << level : 0;
     top_tap    = mode == TEST ? 8'h80 : 8'h00;
     clamp      = mode == NORMAL;
+    drain      = mode == NORMAL && !soft_reset;
     n          = start;
 
-    plan_phase(n, GAP_CYCLES, row_select, level_tap, 0, 0, 0, 0);
-    plan_phase(n, SAMPLE_CYCLES, row_select, level_tap, 0, 1, 0, 0);
+    plan_phase(n, GAP_CYCLES, row_select, level_tap, 0, 0, 0, 0, 0);
+    plan_phase(n, SAMPLE_CYCLES, row_select, level_tap, 0, 0, 1, 0, 0);
 
     // the level's tap is held for one cycle after shs opens
-    plan_phase(n, 1, row_select, level_tap, 0, 0, 0, 0);
-    plan_phase(n, GAP_CYCLES - 1, row_select, top_tap, 0, 0, 0, 0);
+    plan_phase(n, 1, row_select, level_tap, 0, 0, 0, 0, 0);
+    plan_phase(n, GAP_CYCLES - 1, row_select, top_tap, 0, 0, 0, 0, 0);
 
-    // the clamp holds from the row reset to one cycle after shr opens
-    plan_phase(n, RESET_CYCLES, row_select, top_tap, mode == NORMAL, 0, 0, clamp);
-    plan_phase(n, GAP_CYCLES, row_select, top_tap, 0, 0, 0, clamp);
-    plan_phase(n, SAMPLE_CYCLES, row_select, top_tap, 0, 0, 1, clamp);
-    plan_phase(n, 1, row_select, top_tap, 0, 0, 0, clamp);
-    plan_phase(n, HOLD_CYCLES - 1, row_select, top_tap, 0, 0, 0, 0);
+    // The flush takes the first cycles of the row reset. The clamp holds from a gap after the flush
+    // slot to one cycle after shr opens.
+    for (int cycle = 0; cycle < RESET_CYCLES + GAP_CYCLES + SAMPLE_CYCLES + 1; cycle++) begin
+      plan(n, row_select, top_tap, mode == NORMAL && cycle < RESET_CYCLES, drain && cycle < FLUSH_CYCLES, 0,
+           cycle >= RESET_CYCLES + GAP_CYCLES && cycle < RESET_CYCLES + GAP_CYCLES + SAMPLE_CYCLES,
+           clamp && cycle >= FLUSH_CYCLES + GAP_CYCLES);
+      n++;
+    end
+    plan_phase(n, HOLD_CYCLES - 1, row_select, top_tap, 0, 0, 0, 0, 0);
   endtask
 
   // run and test_mode are read only at the end of a line, or every cycle while idle
+  // and reset_mode only when a run starts from idle
   task automatic decide();
     int start, release_edge;
 
@@ -139,10 +151,12 @@ module sequencer_case #(
       mode       = IDLE;
       power_from = NEVER;
       load_from  = NEVER;
-      plan(now, '0, '0, 0, 0, 0, 0);
+      plan(now, '0, '0, 0, 0, 0, 0, 0);
       decision = now + 1;
     end else begin
       start = now;
+      if (mode == IDLE)
+        soft_reset = reset_mode;
 
       // power, and the load outside test mode, are released WAKE_CYCLES before shs first opens
       if (mode == IDLE || (mode == TEST && !test_mode)) begin
@@ -165,7 +179,7 @@ module sequencer_case #(
       end
 
       for (int n = now; n < start; n++)
-        plan(n, '0, '0, 0, 0, 0, 0);
+        plan(n, '0, '0, 0, 0, 0, 0, 0);
       plan_line(start);
       decision = start + LINE_CYCLES;
     end
@@ -174,6 +188,7 @@ module sequencer_case #(
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode       = IDLE;
+      soft_reset = 1'b0;
       now        = 0;
       decision   = 1;
       row        = 0;
@@ -186,7 +201,7 @@ module sequencer_case #(
         plan_sel[n] = '0;
         plan_tap[n] = '0;
       end
-      plan(0, '0, '0, 0, 0, 0, 0);
+      plan(0, '0, '0, 0, 0, 0, 0, 0);
     end else begin
       now++;
       if (now == decision)
@@ -211,6 +226,7 @@ module sequencer_case #(
       expect_value("load_pd", load_pd, plan_load_pd[here]);
       expect_value("sel", sel, plan_sel[here]);
       expect_value("rst", rst, plan_rst[here]);
+      expect_value("flush", flush, plan_flush[here]);
       expect_value("shs", shs, plan_shs[here]);
       expect_value("shr", shr, plan_shr[here]);
       expect_value("ae_en", ae_en, plan_ae_en[here]);
@@ -223,15 +239,15 @@ module sequencer_case #(
   // rules of the phases, each checked on its own
   logic [ROWS+7:0] drive, drive_before, drive_hold;
   logic            pd_before, load_pd_before, shs_before, shr_before, ae_en_before, test_en_before;
-  logic            rst_any_before;
+  logic            rst_any_before, flush_before;
   logic [ROWS-1:0] sel_signal;
   logic [7:0]      tap_signal;
   int              pd_release, load_release, hold_end, last_fall;
-  int              shs_rise, shr_rise, rst_rise, shr_fall;
+  int              shs_rise, shr_rise, rst_rise, shr_fall, flush_rise, run_flush;
   int              next_row, next_level, last_row, last_level;
 
   int lines = 0, row_wraps = 0, level_wraps = 0, power_wakes = 0, load_wakes = 0, stops = 0;
-  int clamps = 0;
+  int clamps = 0, flushes = 0, soft_resets = 0, held_modes = 0;
   logic [7:0] levels_seen = '0;
 
   assign drive = {sel, tap};
@@ -245,6 +261,7 @@ module sequencer_case #(
     ae_en_before   = ae_en;
     test_en_before = test_en;
     rst_any_before = |rst;
+    flush_before   = flush;
     pd_release     = NEVER;
     load_release   = NEVER;
     hold_end       = NEVER;
@@ -253,6 +270,8 @@ module sequencer_case #(
     shr_rise       = NEVER;
     rst_rise       = NEVER;
     shr_fall       = NEVER;
+    flush_rise     = NEVER;
+    run_flush      = -1;
     next_row       = 0;
     next_level     = 0;
     last_row       = -1;
@@ -313,14 +332,46 @@ module sequencer_case #(
         shr_fall = now;
       if (ae_en != ae_en_before && !shr && shr_before)
         fail("ae_en moves on the edge that opens shr");
-      if (ae_en && !ae_en_before && !(|rst && !rst_any_before))
-        fail("ae_en rises away from the rise of rst");
+      if (ae_en && !ae_en_before && (rst_rise == NEVER || now - rst_rise != FLUSH_CYCLES + GAP_CYCLES))
+        fail("ae_en rises away from a gap after the flush slot");
+      if (ae_en && flush)
+        fail("ae_en high with flush");
       if (!ae_en && ae_en_before) begin
         if (now != shr_fall + 1)
           fail($sformatf("ae_en falls %0d cycles after shr opens", now - shr_fall));
         else
           clamps++;
       end
+
+      // flush over the first cycles of a row reset only
+      if (flush && (!(|rst) || test_en || pd))
+        fail($sformatf("flush high with rst %b, test_en %b and pd %b", rst, test_en, pd));
+      if (flush && !flush_before) begin
+        flush_rise = now;
+        if (!(|rst && !rst_any_before))
+          fail("flush rises away from the rise of rst");
+      end
+      if (!flush && flush_before && flush_rise != NEVER && now - flush_rise != FLUSH_CYCLES)
+        fail($sformatf("flush high for %0d cycles", now - flush_rise));
+      if (!(|rst) && rst_any_before && flush_before)
+        fail("flush still high in the last cycle of rst");
+
+      // A run keeps the reset mode it started with. Its end is taken from pd, since only the idle
+      // state raises pd and only the idle state takes reset_mode.
+      if (|rst && !rst_any_before) begin
+        if (run_flush < 0)
+          run_flush = flush;
+        else if (flush != run_flush)
+          fail($sformatf("flush %b at a row reset of a run that started with flush %0d", flush, run_flush));
+        if (flush)
+          flushes++;
+        else
+          soft_resets++;
+        if (reset_mode == flush)
+          held_modes++;
+      end
+      if (pd)
+        run_flush = -1;
 
       // wake delay after every release of pd and load_pd
       if (pd_before && !pd)
@@ -408,6 +459,7 @@ module sequencer_case #(
       ae_en_before   = ae_en;
       test_en_before = test_en;
       rst_any_before = |rst;
+      flush_before   = flush;
     end
   end
 
@@ -416,6 +468,14 @@ module sequencer_case #(
 
   function automatic int draw(input int range);
     return range > 0 ? $unsigned($random(seed)) % range : 0;
+  endfunction
+
+  // reset_mode flips on a random stream of its own, so that the draws of run and test_mode do not
+  // depend on it
+  int mode_seed = SEED + 1000;
+
+  function automatic int draw_mode(input int range);
+    return $unsigned($random(mode_seed)) % range;
   endfunction
 
   // Inputs change 5 ns after the falling edge, away from the checks and the model.
@@ -486,9 +546,26 @@ module sequencer_case #(
     end
   endtask
 
+  // flips of reset_mode at random cycles, in lines and while idle alike
+  initial begin
+    reset_mode = 1'b0;
+    forever begin
+      cycles(1 + draw_mode(LINE_CYCLES));
+      reset_mode = ~reset_mode;
+    end
+  end
+
   initial begin
     failures  = 0;
     done      = 1'b0;
+
+    // The model places the flush inside the reset, so a set where it does not fit cannot be checked.
+    if (FLUSH_CYCLES < 1 || FLUSH_CYCLES >= RESET_CYCLES) begin
+      failures++;
+      $display("%0s: flush of %0d cycles in a reset of %0d cannot be checked", NAME, FLUSH_CYCLES,
+               RESET_CYCLES);
+    end
+
     rst_n     = 1'b0;
     run       = 1'b0;
     test_mode = 1'b0;
@@ -584,6 +661,9 @@ module sequencer_case #(
     require(stops, 3, "stops");
     require(clamps, ROWS + 8, "clamp releases");
     require(changes, ROWS + 16, "changes of run and test_mode within a line");
+    require(flushes, 3, "row resets in flush mode");
+    require(soft_resets, 3, "row resets in soft mode");
+    require(held_modes, 3, "row resets against a changed reset_mode");
     if (reports > REPORTS)
       $display("%0s: %0d more failed checks", NAME, reports - REPORTS);
     $display("%0s: %0d cycles, %0d lines, %0d failed checks", NAME, compared, lines, failures);
@@ -617,11 +697,13 @@ module sequencer_check;
   sequencer_case #(.NAME("defaults"), .SEED(17))
     defaults (.failures(failures[5]), .done(done[5]));
 
-  // wake equal to the first shs opening, and short slots with an early release
-  sequencer_case #(.NAME("wake_even"), .ROWS(5), .HOLD_CYCLES(20), .WAKE_CYCLES(52), .SEED(19))
+  // wake equal to the first shs opening, and short slots with an early release, with the shortest
+  // and the longest flush
+  sequencer_case #(.NAME("wake_even"), .ROWS(5), .FLUSH_CYCLES(1), .HOLD_CYCLES(20), .WAKE_CYCLES(52),
+                   .SEED(19))
     wake_even (.failures(failures[6]), .done(done[6]));
   sequencer_case #(.NAME("short_slots"), .ROWS(2), .GAP_CYCLES(3), .SAMPLE_CYCLES(4), .RESET_CYCLES(3),
-                   .HOLD_CYCLES(6), .WAKE_CYCLES(1), .SEED(23))
+                   .FLUSH_CYCLES(2), .HOLD_CYCLES(6), .WAKE_CYCLES(1), .SEED(23))
     short_slots (.failures(failures[7]), .done(done[7]));
 
   initial begin

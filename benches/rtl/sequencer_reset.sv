@@ -3,7 +3,7 @@
 module output_watch #(
   parameter     NAME  = "",
   parameter int ROWS  = 1,
-  parameter int WIDTH = 2 * ROWS + 14
+  parameter int WIDTH = 2 * ROWS + 15
 ) (
   input  logic             clk,
   input  logic             checking,
@@ -34,42 +34,42 @@ endmodule
 
 module sequencer_reset;
 
-  logic clk, rst_n, run, test_mode, checking;
+  logic clk, rst_n, run, test_mode, reset_mode, checking;
   int   samples = 0;
 
   // builds of the analog benches, the wrappers as the benches load them
   sequencer #(.ROWS(3), .HOLD_CYCLES(100), .WAKE_CYCLES(100)) readout (
-    .clk(clk), .rst_n(rst_n), .run(run), .test_mode(test_mode),
-    .pd(), .load_pd(), .sel(), .rst(), .shs(), .shr(), .ae_en(), .test_en(), .tap()
+    .clk(clk), .rst_n(rst_n), .run(run), .test_mode(test_mode), .reset_mode(reset_mode),
+    .pd(), .load_pd(), .sel(), .rst(), .flush(), .shs(), .shr(), .ae_en(), .test_en(), .tap()
   );
 
   sequencer #(.ROWS(12), .HOLD_CYCLES(100), .WAKE_CYCLES(100)) inl12 (
-    .clk(clk), .rst_n(rst_n), .run(run), .test_mode(test_mode),
-    .pd(), .load_pd(), .sel(), .rst(), .shs(), .shr(), .ae_en(), .test_en(), .tap()
+    .clk(clk), .rst_n(rst_n), .run(run), .test_mode(test_mode), .reset_mode(reset_mode),
+    .pd(), .load_pd(), .sel(), .rst(), .flush(), .shs(), .shr(), .ae_en(), .test_en(), .tap()
   );
 
   sequencer #(.ROWS(1), .HOLD_CYCLES(100), .WAKE_CYCLES(100)) power (
-    .clk(clk), .rst_n(rst_n), .run(run), .test_mode(test_mode),
-    .pd(), .load_pd(), .sel(), .rst(), .shs(), .shr(), .ae_en(), .test_en(), .tap()
+    .clk(clk), .rst_n(rst_n), .run(run), .test_mode(test_mode), .reset_mode(reset_mode),
+    .pd(), .load_pd(), .sel(), .rst(), .flush(), .shs(), .shr(), .ae_en(), .test_en(), .tap()
   );
 
   testmode_bench testmode (
     .clk(clk), .rst_n(rst_n), .run(run), .test_mode(test_mode), .reference_run(run),
-    .pd(), .load_pd(), .sel(), .rst(), .shs(), .shr(), .ae_en(), .test_en(), .tap(),
-    .reference_pd(), .reference_load_pd(), .reference_sel(), .reference_rst(), .reference_shs(),
-    .reference_shr(), .reference_ae_en()
+    .pd(), .load_pd(), .sel(), .rst(), .flush(), .shs(), .shr(), .ae_en(), .test_en(), .tap(),
+    .reference_pd(), .reference_load_pd(), .reference_sel(), .reference_rst(), .reference_flush(),
+    .reference_shs(), .reference_shr(), .reference_ae_en()
   );
 
   wake_bench wake (
     .clk(clk), .rst_n(rst_n), .run_2us(run), .run_1us(run), .run_reference(run),
-    .pd_2us(), .load_pd_2us(), .sel_2us(), .rst_2us(), .shs_2us(), .shr_2us(), .ae_en_2us(),
-    .pd_1us(), .load_pd_1us(), .sel_1us(), .rst_1us(), .shs_1us(), .shr_1us(), .ae_en_1us(),
-    .pd_reference(), .load_pd_reference(), .sel_reference(), .rst_reference(), .shs_reference(),
-    .shr_reference(), .ae_en_reference()
+    .pd_2us(), .load_pd_2us(), .sel_2us(), .rst_2us(), .flush_2us(), .shs_2us(), .shr_2us(),
+    .ae_en_2us(), .pd_1us(), .load_pd_1us(), .sel_1us(), .rst_1us(), .flush_1us(), .shs_1us(),
+    .shr_1us(), .ae_en_1us(), .pd_reference(), .load_pd_reference(), .sel_reference(),
+    .rst_reference(), .flush_reference(), .shs_reference(), .shr_reference(), .ae_en_reference()
   );
 
   // every output port of every sequencer, including those the wrappers leave open
-  `define OUTPUTS(s) {s.pd, s.load_pd, s.sel, s.rst, s.shs, s.shr, s.ae_en, s.test_en, s.tap}
+  `define OUTPUTS(s) {s.pd, s.load_pd, s.sel, s.rst, s.flush, s.shs, s.shr, s.ae_en, s.test_en, s.tap}
 
   localparam int WATCHES = 8;
 
@@ -107,11 +107,12 @@ module sequencer_reset;
     int total;
 
     // no clock, no reset and no inputs yet
-    checking  = 1'b0;
-    clk       = 1'bx;
-    rst_n     = 1'bx;
-    run       = 1'bx;
-    test_mode = 1'bz;
+    checking   = 1'b0;
+    clk        = 1'bx;
+    rst_n      = 1'bx;
+    run        = 1'bx;
+    test_mode  = 1'bz;
+    reset_mode = 1'bz;
     #50;
 
     // reset alone, with the clock still unknown
@@ -130,8 +131,9 @@ module sequencer_reset;
     cycles(10);
 
     // inputs known a cycle before the release
-    run       = 1'b0;
-    test_mode = 1'b0;
+    run        = 1'b0;
+    test_mode  = 1'b0;
+    reset_mode = 1'b0;
     cycles(1);
     rst_n = 1'b1;
     cycles(20);
@@ -145,8 +147,15 @@ module sequencer_reset;
     run = 1'b0;
     cycles(1600);
 
+    // normal lines in soft mode, and a stop
+    reset_mode = 1'b1;
+    run        = 1'b1;
+    cycles(3200);
+    run = 1'b0;
+    cycles(1600);
+
     checking = 1'b0;
-    if (samples < 6000)
+    if (samples < 11000)
       $fatal(1, "reset test sampled %0d cycles", samples);
 
     watch_readout.report();
