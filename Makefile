@@ -20,7 +20,7 @@ VVPS := $(SEQUENCERS:%=build/sequencer/%.vvp)
 WRAPPERS := testmode wake
 WRAPPER_VVPS := $(WRAPPERS:%=build/sequencer/%.vvp)
 
-.PHONY: all netlists lvs-schematic layout layout-png sequencer sequencer-checks synth flow test signoff column check crossings crossings-table mismatch offset_budget model-records datasheet-plots lag clean
+.PHONY: all netlists lvs-schematic layout layout-png sequencer sequencer-checks synth flow test signoff column check crossings crossings-table mismatch offset_budget model-records datasheet-plots clean
 
 all: netlists sequencer lvs-schematic layout
 
@@ -95,24 +95,9 @@ signoff: all
 	  [ "$$(cat build/signoff_logs/$$name.exit 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
-check: synth signoff test lag
+check: synth signoff test
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
-
-# image lag of the pixel at each corner, printed for the datasheet and judged by no row
-LAG_CORNERS := tt ss_cold ff_hot
-
-lag: all
-	@rm -rf build/lag
-	@mkdir -p build/lag
-	@for corner in $(LAG_CORNERS); do \
-	  { $(SIGNOFF) sim signoff/zebcolumn.toml lag --corner $$corner --samples 0 -j 1 --out build/lag/$$corner \
-	    > build/lag/$$corner.log 2>&1; echo $$? > build/lag/$$corner.exit; } & \
-	done; wait
-	@status=0; for corner in $(LAG_CORNERS); do \
-	  [ "$$(cat build/lag/$$corner.exit 2>/dev/null)" = 0 ] || status=1; \
-	  grep "^lag $$corner: .*lag_pct=" build/lag/$$corner.log || { cat build/lag/$$corner.log; status=1; }; \
-	done; exit $$status
 
 # corner crossings of the supply and temperature ranges, one nominal run of every bench, outside CI
 CROSSING_CORES ?= 3

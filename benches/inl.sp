@@ -33,7 +33,10 @@ xclk clk d_clk control_input
 xrst_n rst_n d_rst_n control_input
 xrun run d_run control_input
 xtest low d_test_mode control_input
-xreset_mode low d_reset_mode control_input
+* reset mode, flush unless a soft-mode record sets soft=1
+.param soft=0
+vreset_mode reset_mode 0 {soft*vdd}
+xreset_mode reset_mode d_reset_mode control_input
 aseq [d_clk d_rst_n d_run d_test_mode d_reset_mode]
 + [d_pd d_load_pd d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0
 +  d_rst11 d_rst10 d_rst9 d_rst8 d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_flush d_shs d_shr d_ae_en d_test_en

@@ -41,8 +41,12 @@ xreplica_diode replica_diode 0 photodiode
 ireplica_load replica_col 0 5u
 .ic v(replica_diode)={dark_start}
 
-* column
-xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
+* column, its pins fed from bias legs or, for the split of the noise, from noiseless currents
+xbias_legs leg_n leg_p vdd vdd 0 bias_legs
+rleg_n leg_n ibias_n 1m noisy=0
+rleg_p leg_p ibias_p 1m noisy=0
+iideal_n vdd ibias_n dc 0
+iideal_p ibias_p 0 dc 0
 xdut col shs shr low low low low low low low low low low low low
 + ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b low vrd vdd 0 column_bench
 * clamp level of the array
@@ -67,6 +71,32 @@ setplot noise1
 let track_square = integ(onoise_spectrum^2)
 let read_noise_uv = 1e6*sqrt(2*track_square[length(track_square)-1])
 print read_noise_uv
+
+* without the noise of the legs' shared reference diodes, which in an array reach every column of a row
+alter c.xbias_legs.cfilter_n = 1
+alter c.xbias_legs.cfilter_p = 1
+noise v(xdut.xnext_signal.held) vdark dec 50 1k 10g
+setplot noise3
+let track_square = integ(onoise_spectrum^2)
+let private_uv = 1e6*sqrt(2*track_square[length(track_square)-1])
+alter c.xbias_legs.cfilter_n = 1f
+alter c.xbias_legs.cfilter_p = 1f
+
+* with noiseless currents on both pins, as from an ideal reference
+alter rleg_n = 1e12
+alter rleg_p = 1e12
+alter iideal_n dc = 1u
+alter iideal_p dc = 4u
+noise v(xdut.xnext_signal.held) vdark dec 50 1k 10g
+setplot noise5
+let track_square = integ(onoise_spectrum^2)
+let ideal_uv = 1e6*sqrt(2*track_square[length(track_square)-1])
+
+* parts of the total, as the root of the difference of squares
+let bias_pin_noise_uv = sqrt(noise1.read_noise_uv^2 - ideal_uv^2)
+let row_noise_uv = sqrt(noise1.read_noise_uv^2 - noise3.private_uv^2)
+print bias_pin_noise_uv
+print row_noise_uv
 
 * hold kT/C of the two samples for reference, 1 pF
 let ktc_uv = 1e6*sqrt(2*boltz*(@rdark[temp]+273.15)/1p)

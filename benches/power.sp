@@ -69,6 +69,7 @@ xbias_legs ibias_n ibias_p vdd vdd_reference 0 bias_legs
 xclamp vclamp vdd_reference 0 array_clamp
 
 * column, row 0 dark
+* The other rows' photodiodes start at their power-down level and draw their dark current from vrd.
 xpix0 diode0 rst0 sel0 col vrd vdd 0 pixel3t
 xdiode0 diode0 0 photodiode
 xdut col shs shr pd load_pd test_en ae_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7

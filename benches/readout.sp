@@ -31,7 +31,10 @@ xclk clk d_clk control_input
 xrst_n rst_n d_rst_n control_input
 xrun run d_run control_input
 xtest low d_test_mode control_input
-xreset_mode low d_reset_mode control_input
+* reset mode, flush unless a soft-mode record sets soft=1
+.param soft=0
+vreset_mode reset_mode 0 {soft*vdd}
+xreset_mode reset_mode d_reset_mode control_input
 aseq [d_clk d_rst_n d_run d_test_mode d_reset_mode]
 + [d_pd d_load_pd d_sel2 d_sel1 d_sel0 d_rst2 d_rst1 d_rst0 d_flush d_shs d_shr d_ae_en d_test_en
 +  d_tap7 d_tap6 d_tap5 d_tap4 d_tap3 d_tap2 d_tap1 d_tap0] sequencer_readout
@@ -61,6 +64,12 @@ xbtap7 d_tap7 tap7 vdd_dig 0 phase_buffer
 vnext next_in 0 pulse(0 {vdd} {t0+tshr_open+0.2u} {tr} {tr} 1.6u {tl})
 xbnext next_in 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
 xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
+
+* The reference next stages sample in lines 0 and 1 only, so that none of their edges falls in the
+* reference windows, which follow one another from line 2 to the last reading.
+vrnext rnext_in 0 pulse(0 {vdd} {t0+tshr_open+0.2u} {tr} {tr} 1.6u {tl} 2)
+xbrnext rnext_in 0 0 vdd_dig vdd_dig rnext sky130_fd_sc_hd__buf_2
+xbrnext_b rnext 0 0 vdd_dig vdd_dig rnext_b sky130_fd_sc_hd__inv_2
 
 * test references, unused in normal lines
 * clamp level of the array
@@ -110,11 +119,11 @@ xbias_legs0 ribias_n0 ribias_p0 vdd vdd 0 bias_legs
 xbias_legs1 ribias_n1 ribias_p1 vdd vdd 0 bias_legs
 xbias_legs2 ribias_n2 ribias_p2 vdd vdd 0 bias_legs
 xref0 rcol0 rshs0 low pd load_pd low ae_en low low low low low low low low
-+ ribias_n0 ribias_p0 ref_hi ref_lo vclamp rout_sig0 rout_rst0 next next_b flush rvrd0 vdd 0 column_bench
++ ribias_n0 ribias_p0 ref_hi ref_lo vclamp rout_sig0 rout_rst0 rnext rnext_b flush rvrd0 vdd 0 column_bench
 xref1 rcol1 rshs1 low pd load_pd low ae_en low low low low low low low low
-+ ribias_n1 ribias_p1 ref_hi ref_lo vclamp rout_sig1 rout_rst1 next next_b flush rvrd1 vdd 0 column_bench
++ ribias_n1 ribias_p1 ref_hi ref_lo vclamp rout_sig1 rout_rst1 rnext rnext_b flush rvrd1 vdd 0 column_bench
 xref2 rcol2 rshs2 low pd load_pd low ae_en low low low low low low low low
-+ ribias_n2 ribias_p2 ref_hi ref_lo vclamp rout_sig2 rout_rst2 next next_b flush rvrd2 vdd 0 column_bench
++ ribias_n2 ribias_p2 ref_hi ref_lo vclamp rout_sig2 rout_rst2 rnext rnext_b flush rvrd2 vdd 0 column_bench
 
 * reset-sample references: cores on a buffered copy of the dut column, which leaves the pixel's
 * reset undisturbed, since a hold closed across the soft reset would load it
@@ -134,9 +143,9 @@ xbias_legs_h2 ibias_hn2 ibias_h2 vdd vdd 0 bias_legs
 xhold0 col_copy low hold0 ibias_h0 pd hout_sig0 hout_rst0 vdd 0 readout_core
 xhold1 col_copy low hold1 ibias_h1 pd hout_sig1 hout_rst1 vdd 0 readout_core
 xhold2 col_copy low hold2 ibias_h2 pd hout_sig2 hout_rst2 vdd 0 readout_core
-xnext0 hout_rst0 next next_b vdd 0 next_stage
-xnext1 hout_rst1 next next_b vdd 0 next_stage
-xnext2 hout_rst2 next next_b vdd 0 next_stage
+xnext0 hout_rst0 rnext rnext_b vdd 0 next_stage
+xnext1 hout_rst1 rnext rnext_b vdd 0 next_stage
+xnext2 hout_rst2 rnext rnext_b vdd 0 next_stage
 
 .ic v(diode0)={dark_start} v(diode1)={dark_start} v(diode2)={dark_start}
 + v(rdiode0)={dark_start} v(rdiode1)={dark_start} v(rdiode2)={dark_start}

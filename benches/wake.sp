@@ -5,8 +5,10 @@
 .include $ROOT/benches/include/sequencer_io.sp
 
 * the three first signal samples open together; every line starts 1.04 us before them
+* The reference wakes one clock cycle past 22 us, so the buffers' skew can't take it under the 22 us that
+* the wake script asks of it.
 .param tr=0.2n tcycle=20n
-.param release_reference=60n opening={release_reference+22u}
+.param release_reference=60n opening={release_reference+22u+tcycle}
 .param release_2us={opening-2u} release_1us={opening-1u}
 .param tshr_open=2.62u tshs_open=1.04u read=0.1u
 .csparam opening={opening}

@@ -27,7 +27,9 @@ vrst1 rst1_in 0 pwl(0 0 {t0+tl+trst} 0 {t0+tl+trst+tr} {vdd} {t0+tl+trst_end} {v
 vrst2 rst2_in 0 pwl(0 0 {t0+2*tl+trst} 0 {t0+2*tl+trst+tr} {vdd} {t0+2*tl+trst_end} {vdd} {t0+2*tl+trst_end+tr} 0
 + {t0+5*tl+trst} 0 {t0+5*tl+trst+tr} {vdd} {t0+5*tl+trst_end} {vdd} {t0+5*tl+trst_end+tr} 0)
 vae_en ae_en_in 0 pulse(0 {vdd} {t0+tae} {tr} {tr} {tae_end-tae} {tl})
-vflush flush_in 0 pulse(0 {vdd} {t0+trst} {tr} {tr} {tflush} {tl})
+* the flush, off where a soft-mode record sets soft=1
+.param soft=0
+vflush flush_in 0 pulse(0 {vdd*(1-soft)} {t0+trst} {tr} {tr} {tflush} {tl})
 vshs shs_in 0 pulse(0 {vdd} {t0+tshs} {tr} {tr} {tshs_open-tshs} {tl})
 vshr shr_in 0 pulse(0 {vdd} {t0+tshr} {tr} {tr} {tshr_open-tshr} {tl})
 vnext next_in 0 pulse(0 {vdd} {t0+tshr_open+0.2u} {tr} {tr} 1.6u {tl})
@@ -49,6 +51,9 @@ vhold_a hold_a_in 0 pwl(0 0 {tm0+tshr_open-tref} 0 {tm0+tshr_open-tref+tr} {vdd}
 vhold_b hold_b_in 0 pwl(0 0 {tm1+tshr_open-tref} 0 {tm1+tshr_open-tref+tr} {vdd} {tm1+tshr_open} {vdd} {tm1+tshr_open+tr} 0)
 vhold_c hold_c_in 0 pwl(0 0 {tm2+tshr_open-tref} 0 {tm2+tshr_open-tref+tr} {vdd} {tm2+tshr_open} {vdd} {tm2+tshr_open+tr} 0)
 vrshs2 rshs2_in 0 pwl(0 0 {tm2+tshs_open-tref} 0 {tm2+tshs_open-tref+tr} {vdd} {tm2+tshs_open} {vdd} {tm2+tshs_open+tr} 0)
+* The reference next stages sample in lines 0 and 1 only, so that none of their edges falls in the
+* reference windows, which follow one another from line 2 to the last reading.
+vrnext rnext_in 0 pulse(0 {vdd} {t0+tshr_open+0.2u} {tr} {tr} 1.6u {tl} 2)
 
 * kit buffers for every phase
 xbsel0 sel0_in 0 0 vdd_dig vdd_dig sel0 sky130_fd_sc_hd__buf_2
@@ -72,6 +77,8 @@ xbrshs2 rshs2_in 0 0 vdd_dig vdd_dig rshs2 sky130_fd_sc_hd__buf_2
 xbhold_a hold_a_in 0 0 vdd_dig vdd_dig hold_a sky130_fd_sc_hd__buf_2
 xbhold_b hold_b_in 0 0 vdd_dig vdd_dig hold_b sky130_fd_sc_hd__buf_2
 xbhold_c hold_c_in 0 0 vdd_dig vdd_dig hold_c sky130_fd_sc_hd__buf_2
+xbrnext rnext_in 0 0 vdd_dig vdd_dig rnext sky130_fd_sc_hd__buf_2
+xbrnext_b rnext 0 0 vdd_dig vdd_dig rnext_b sky130_fd_sc_hd__inv_2
 
 * dut column: dark, bright, dark
 xpix0 diode0 rst0 sel0 col vrd vdd 0 pixel3t
@@ -97,11 +104,11 @@ irphoto1 rdiode1 0 pwl(0 0 {t0+tl+trst_end+0.1u} 0 {t0+tl+trst_end+0.1u+10n} {ip
 xbias_legs0 ribias_n0 ribias_p0 vdd vdd 0 bias_legs
 xbias_legs1 ribias_n1 ribias_p1 vdd vdd 0 bias_legs
 xbias_legs2 ribias_n2 ribias_p2 vdd vdd 0 bias_legs
-xref0 rcol0 rshs0 low ae_en ribias_n0 ribias_p0 ref_hi ref_lo vclamp rout_sig0 rout_rst0 next next_b flush rvrd0
+xref0 rcol0 rshs0 low ae_en ribias_n0 ribias_p0 ref_hi ref_lo vclamp rout_sig0 rout_rst0 rnext rnext_b flush rvrd0
 + vdd 0 acquire_column
-xref1 rcol1 rshs1 low ae_en ribias_n1 ribias_p1 ref_hi ref_lo vclamp rout_sig1 rout_rst1 next next_b flush rvrd1
+xref1 rcol1 rshs1 low ae_en ribias_n1 ribias_p1 ref_hi ref_lo vclamp rout_sig1 rout_rst1 rnext rnext_b flush rvrd1
 + vdd 0 acquire_column
-xref2 rcol2 rshs2 low ae_en ribias_n2 ribias_p2 ref_hi ref_lo vclamp rout_sig2 rout_rst2 next next_b flush rvrd2
+xref2 rcol2 rshs2 low ae_en ribias_n2 ribias_p2 ref_hi ref_lo vclamp rout_sig2 rout_rst2 rnext rnext_b flush rvrd2
 + vdd 0 acquire_column
 
 .ic v(diode0)={dark_start} v(diode1)={dark_start} v(diode2)={dark_start}
@@ -121,6 +128,6 @@ ibias_pc ibias_pc 0 4u
 xhold_a col_copy low hold_a ibias_pa low hout_sig_a hout_rst_a vdd 0 readout_core
 xhold_b col_copy low hold_b ibias_pb low hout_sig_b hout_rst_b vdd 0 readout_core
 xhold_c col_copy low hold_c ibias_pc low hout_sig_c hout_rst_c vdd 0 readout_core
-xnext_a hout_rst_a next next_b vdd 0 next_stage
-xnext_b hout_rst_b next next_b vdd 0 next_stage
-xnext_c hout_rst_c next next_b vdd 0 next_stage
+xnext_a hout_rst_a rnext rnext_b vdd 0 next_stage
+xnext_b hout_rst_b rnext rnext_b vdd 0 next_stage
+xnext_c hout_rst_c rnext rnext_b vdd 0 next_stage

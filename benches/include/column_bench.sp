@@ -57,4 +57,8 @@ xleg_n ibias_n reference_n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 
 ireference_p vdd_reference reference_p 4u
 xdiode_p reference_p reference_p vss vss sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xleg_p ibias_p reference_p vss vss sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* reference gate filters, negligible here; the noise bench raises them to take out the reference's noise
+cfilter_n reference_n vdd_reference 1f
+cfilter_p reference_p vss 1f
 .ends

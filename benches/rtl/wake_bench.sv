@@ -79,7 +79,7 @@ module wake_bench (
   sequencer #(
     .ROWS(1),
     .HOLD_CYCLES(100),
-    .WAKE_CYCLES(1100)
+    .WAKE_CYCLES(1101)
   ) sequencer_reference (
     .clk      (clk),
     .rst_n    (rst_n),
