@@ -20,7 +20,7 @@ VVPS := $(SEQUENCERS:%=build/sequencer/%.vvp)
 WRAPPERS := testmode wake
 WRAPPER_VVPS := $(WRAPPERS:%=build/sequencer/%.vvp)
 
-.PHONY: all netlists lvs-schematic layout layout-png sequencer sequencer-checks synth flow test signoff column check crossings crossings-table mismatch offset_budget model-records datasheet-plots clean
+.PHONY: all netlists lvs-schematic layout layout-png sequencer sequencer-checks synth flow test signoff column check crossings crossings-table mismatch offset_budget model-records datasheet-plots soft-mode clean
 
 all: netlists sequencer lvs-schematic layout
 
@@ -98,6 +98,21 @@ signoff: all
 check: synth signoff test
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+# benches whose figures move with the reset mode, run with the flush off, outside CI
+# A failed run still reaches the record, so the run's status is left to the generator.
+SOFT_BENCHES := acquire readout eclipse
+SOFT_CORES ?= 3
+
+soft-mode: all
+	@rm -rf build/soft_mode
+	@mkdir -p build/soft_mode
+	@git describe --always --dirty > build/soft_mode/commit
+	@$(SIGNOFF) sim signoff/zebcolumn.toml $(SOFT_BENCHES) --corner tt,ss_cold,ff_hot --at soft=1 --samples 0 \
+	  -j $(SOFT_CORES) --out build/soft_mode/run > build/soft_mode/run.log 2>&1; \
+	  echo "exit status $$?" >> build/soft_mode/run.log
+	@cat build/soft_mode/run.log
+	$(PYTHON) -m zebcolumn.mode_record --run build/soft_mode/run --commit build/soft_mode/commit --output doc/soft_mode.rst
 
 # corner crossings of the supply and temperature ranges, one nominal run of every bench, outside CI
 CROSSING_CORES ?= 3

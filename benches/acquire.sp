@@ -20,12 +20,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(shs) v(shr) v(next) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold_a) v(hold_b) v(hold_c)
+save v(shs) v(shr) v(next) v(ae_en) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold_a) v(hold_b) v(hold_c)
 + v(xdut.xcolumn.xslice.xcore.hold_s) v(xdut.xcolumn.xslice.xcore.hold_r) v(xref0.xcolumn.xslice.xcore.hold_s) v(xref1.xcolumn.xslice.xcore.hold_s) v(xref2.xcolumn.xslice.xcore.hold_s)
 + v(xhold_a.hold_r) v(xhold_b.hold_r) v(xhold_c.hold_r)
 + v(diode0) v(diode1) v(diode2) v(rdiode0) v(rdiode1) v(rdiode2) v(col) v(rcol0) v(rcol1) v(rcol2)
 run
-wrdata acquire.dat v(shs) v(shr) v(next) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold_a) v(hold_b) v(hold_c)
+wrdata acquire.dat v(shs) v(shr) v(next) v(ae_en) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold_a) v(hold_b) v(hold_c)
 + v(xdut.xcolumn.xslice.xcore.hold_s) v(xdut.xcolumn.xslice.xcore.hold_r) v(xref0.xcolumn.xslice.xcore.hold_s) v(xref1.xcolumn.xslice.xcore.hold_s) v(xref2.xcolumn.xslice.xcore.hold_s)
 + v(xhold_a.hold_r) v(xhold_b.hold_r) v(xhold_c.hold_r)
 + v(diode0) v(diode1) v(diode2) v(rdiode0) v(rdiode1) v(rdiode2) v(col) v(rcol0) v(rcol1) v(rcol2)

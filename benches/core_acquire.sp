@@ -25,11 +25,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(shs) v(shr) v(next) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold_a) v(hold_b) v(hold_c)
+save v(shs) v(shr) v(next) v(ae_en) v(col) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold_a) v(hold_b) v(hold_c)
 + v(xdut.xcore.hold_s) v(xdut.xcore.hold_r) v(xref0.xcore.hold_s) v(xref1.xcore.hold_s) v(xref2.xcore.hold_s)
 + v(xhold_a.hold_r) v(xhold_b.hold_r) v(xhold_c.hold_r) v(diode0) v(diode1) v(diode2) v(rdiode0) v(rdiode1) v(rdiode2)
 run
-wrdata core_acquire.dat v(shs) v(shr) v(next) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold_a) v(hold_b) v(hold_c)
+wrdata core_acquire.dat v(shs) v(shr) v(next) v(ae_en) v(col) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold_a) v(hold_b) v(hold_c)
 + v(xdut.xcore.hold_s) v(xdut.xcore.hold_r) v(xref0.xcore.hold_s) v(xref1.xcore.hold_s) v(xref2.xcore.hold_s)
 + v(xhold_a.hold_r) v(xhold_b.hold_r) v(xhold_c.hold_r) v(diode0) v(diode1) v(diode2) v(rdiode0) v(rdiode1) v(rdiode2)
 .endc

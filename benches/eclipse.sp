@@ -102,16 +102,69 @@ xlight_eclipsed diode_eclipsed 0 light start={tlit} stop={teclipse_end} current=
 xlight_full_scale diode_full_scale 0 light start={tlit} stop={tdark} current={full_scale_current}
 xlight_saturated diode_saturated 0 light start={tlit} stop={tdark} current={saturating_current}
 
+* rest of the array edge on vclamp
+* The other 319 slices of the edge are lumped into two groups of kit devices with m, each with one column
+* node. A group's pixel is selected throughout and reset in every line, standing for the row read in that
+* line, and its column holds stay on the column. The eclipsed group is lit at 100 nA a column throughout.
+* The switched group is dark but for line 4, so line 3 reads an image with every other column dark and
+* line 4, the measured line, a wide eclipse. The groups copy the sizes of pixel3t, column_load,
+* reset_drain and eclipse_clamp, so a change to one of those cells belongs here too.
+.subckt edge_columns vclamp ae_en flush rst vdd vss columns=1 start=0 stop=1 current=0
+xreset vrd rst diode vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m={columns} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfollower vdd diode source vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 m={columns} ad=2.9 as=4.35 pd=21.16 ps=31.74
+xselect source vdd col vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 m={columns} ad=1.16 as=2.32 pd=8.58 ps=17.16
+xjunction vss diode sky130_fd_pr__photodiode area={100*columns} perim={40*columns}
+xlight diode vss light start={start} stop={stop} current={columns*current}
+
+* column wire, off selects and holds
+cwire col vss {1.4p*columns}
+xoff_select col vss col vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 m={479*columns} ad=2.32 as=0 pd=17.16 ps=0
+xhold col vss sky130_fd_pr__cap_mim_m3_1 W=11.05 L=11.05 MF={4*columns} m={4*columns}
+
+* reset drain line and its flush
+cwire_vrd vrd vss {1.4p*columns}
+xoff_reset vrd vss array_diode vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 m={479*columns} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xarray_diode vss array_diode sky130_fd_pr__photodiode area={47900*columns} perim={19160*columns}
+xpullup vrd flush vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 m={columns} ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpulldown vrd flush vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 m={columns} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlevel vdd vdd vrd vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 m={columns} ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink col flush vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 m={columns} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* column load, 5 uA a column
+ireference vdd mirror 1u
+xdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload col mirror vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 m={5*columns} ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* clamp and its switch
+xclamp vdd vclamp clamp_source vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 m={columns} ad=2.9 as=4.35 pd=21.16 ps=31.74
+xswitch clamp_source ae_en col vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 m={columns} ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* the slices' wires of the lines they share
+cwire_ae_en ae_en vss {6f*columns}
+cwire_flush flush vss {6f*columns}
+cwire_vclamp vclamp vss {6f*columns}
+.ends
+
+vrst_edge rst_edge_in 0 pulse(0 {vdd} {t0+trst} {tr} {tr} {trst_end-trst} {tl})
+xbrst_edge rst_edge_in 0 0 vdd_dig vdd_dig rst_edge sky130_fd_sc_hd__buf_16
+xbae_en_edge ae_en_in 0 0 vdd_dig vdd_dig ae_en_edge sky130_fd_sc_hd__buf_16
+xbflush_edge flush_in 0 0 vdd_dig vdd_dig flush_edge sky130_fd_sc_hd__buf_16
+xedge_eclipsed vclamp ae_en_edge flush_edge rst_edge vdd 0 edge_columns columns=159
++ start={t0} stop={t0+6*tl} current={eclipse_current}
+xedge_switched vclamp ae_en_edge flush_edge rst_edge vdd 0 edge_columns columns=160
++ start={t0+4*tl} stop={t0+5*tl} current={eclipse_current}
+
 .ic v(xeclipsed.diode0)={dark_start} v(diode_eclipsed)={dark_start} v(xeclipsed.diode2)={dark_start}
 + v(xfull_scale.diode0)={dark_start} v(diode_full_scale)={dark_start} v(xfull_scale.diode2)={dark_start}
 + v(xsaturated.diode0)={dark_start} v(diode_saturated)={dark_start} v(xsaturated.diode2)={dark_start}
++ v(xedge_eclipsed.diode)={dark_start} v(xedge_switched.diode)={dark_start}
 .tran 1n {t0+5*tl+tshr_open+0.2u}
 
 .control
 set num_threads=1
 save v(out_sig_eclipsed) v(out_rst_eclipsed) v(out_sig_full_scale) v(out_rst_full_scale)
 + v(out_sig_saturated) v(out_rst_saturated) v(diode_full_scale) v(col_eclipsed) v(col_full_scale)
-+ i(vdrain_full_scale) @m.xfull_scale.xcolumn.xslice.xclamp.xclamp.msky130_fd_pr__nfet_01v8_lvt[id]
++ i(vdrain_full_scale) @m.xfull_scale.xcolumn.xslice.xclamp.xclamp.msky130_fd_pr__nfet_01v8_lvt[id] v(vclamp)
 run
 
 * double-sampled outputs of row 1 and of row 2 after it, read in the hold
@@ -161,5 +214,15 @@ meas tran clamp_na find clamp_current at=$&reset_open
 meas tran clamp_pct find share at=$&reset_open
 meas tran reset_column_v find v(col_full_scale) at=$&reset_open
 meas tran signal_column_eclipsed_v find v(col_eclipsed) at=$&signal_open
+
+* vclamp at the reset-sample openings of line 3 (every other column dark) and line 4 (wide eclipse),
+* against its level before the first line
+let alternate_open = t0 + 3*tl + tshr_open
+meas tran vclamp_quiet_v find v(vclamp) at=$&t0
+meas tran vclamp_alternate_v find v(vclamp) at=$&alternate_open
+meas tran vclamp_wide_v find v(vclamp) at=$&reset_open
+let vclamp_error_alternate_mv = 1e3*(vclamp_alternate_v - vclamp_quiet_v)
+let vclamp_error_wide_mv = 1e3*(vclamp_wide_v - vclamp_quiet_v)
+print vclamp_error_alternate_mv vclamp_error_wide_mv
 .endc
 .end

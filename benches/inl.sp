@@ -9,10 +9,9 @@
 .param tshs_open=1.04u trst_end=1.58u tshr_open=2.62u read=0.1u
 .param tstart=0.1u tstop=0.2u
 .param tint={12*tl-trst_end-tstart-tstop}
-* One step of photocurrent gives about 31 mV of probed swing at tt. The soft reset takes back less of
-* it when hot, about 11.4 mV/pA at 85 C against 9.6 mV/pA at -20 C and little change with supply, so the
-* step falls 0.165 %/C to keep the span near 250 mV at every corner and crossing.
-.param istep=31p
+* One step of photocurrent gives about 31 mV of probed swing at tt. The flushed reset takes none of it
+* back, so the step needs no temperature term.
+.param istep=27.4p
 .param bright=1.0 dark={vdd-0.35}
 .csparam t0={t0}
 .csparam tl={tl}
@@ -96,7 +95,7 @@ vref_lo ref_lo 0 0.5
 * photocurrent from just after the first-pass reset to just before the second-pass select
 .subckt photocurrent diode vss start=0 current=0
 vshape shape vss pwl(0 0 {start} 0 {start+10n} 1 {start+tint} 1 {start+tint+10n} 0)
-bflow diode vss i={current}*v(shape,vss)/(1+1.65m*(temper-27))
+bflow diode vss i={current}*v(shape,vss)
 .ends
 
 * rows 0 to 8 measured, row k integrating k steps; rows 9 and 10 dark for the history, row 11 dark so

@@ -91,19 +91,22 @@ xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr pd load_pd test_en ae_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b flush vrd vdd 0 column_bench
 
-* signal-sample references: column k holds a copy of row k, selected and sampling tref before the dut opens
-vwin0 win0_in 0 pwl(0 0 {tm0+tshs_open-tref-40n} 0 {tm0+tshs_open-tref-40n+tr} {vdd} {tm0+tshs_open+0.5u} {vdd} {tm0+tshs_open+0.5u+tr} 0)
-vwin1 win1_in 0 pwl(0 0 {tm1+tshs_open-tref-40n} 0 {tm1+tshs_open-tref-40n+tr} {vdd} {tm1+tshs_open+0.5u} {vdd} {tm1+tshs_open+0.5u+tr} 0)
-vwin2 win2_in 0 pwl(0 0 {tm2+tshs_open-tref-40n} 0 {tm2+tshs_open-tref-40n+tr} {vdd} {tm2+tshs_open+0.5u} {vdd} {tm2+tshs_open+0.5u+tr} 0)
+* signal-sample references: column k holds a copy of row k, selected in its first-pass line as the
+* sequencer selects row k, then selected and sampling tref before the dut opens
+* The selects come from sources of their own. An or2 of the sequencer's select and a window glitched
+* where both were high and kicked the held reference by tens of microvolts.
+vrsel0 rsel0_in 0 pwl(0 0 {t0+0*tl+20n} 0 {t0+0*tl+20n+tr} {vdd} {t0+1*tl} {vdd} {t0+1*tl+tr} 0
++ {tm0+tshs_open-tref-40n} 0 {tm0+tshs_open-tref-40n+tr} {vdd} {tm0+tshs_open+0.5u} {vdd} {tm0+tshs_open+0.5u+tr} 0)
+vrsel1 rsel1_in 0 pwl(0 0 {t0+1*tl+20n} 0 {t0+1*tl+20n+tr} {vdd} {t0+2*tl} {vdd} {t0+2*tl+tr} 0
++ {tm1+tshs_open-tref-40n} 0 {tm1+tshs_open-tref-40n+tr} {vdd} {tm1+tshs_open+0.5u} {vdd} {tm1+tshs_open+0.5u+tr} 0)
+vrsel2 rsel2_in 0 pwl(0 0 {t0+2*tl+20n} 0 {t0+2*tl+20n+tr} {vdd} {t0+3*tl} {vdd} {t0+3*tl+tr} 0
++ {tm2+tshs_open-tref-40n} 0 {tm2+tshs_open-tref-40n+tr} {vdd} {tm2+tshs_open+0.5u} {vdd} {tm2+tshs_open+0.5u+tr} 0)
 vrshs0 rshs0_in 0 pwl(0 0 {tm0+tshs_open-tref} 0 {tm0+tshs_open-tref+tr} {vdd} {tm0+tshs_open} {vdd} {tm0+tshs_open+tr} 0)
 vrshs1 rshs1_in 0 pwl(0 0 {tm1+tshs_open-tref} 0 {tm1+tshs_open-tref+tr} {vdd} {tm1+tshs_open} {vdd} {tm1+tshs_open+tr} 0)
 vrshs2 rshs2_in 0 pwl(0 0 {tm2+tshs_open-tref} 0 {tm2+tshs_open-tref+tr} {vdd} {tm2+tshs_open} {vdd} {tm2+tshs_open+tr} 0)
-xbwin0 win0_in 0 0 vdd_dig vdd_dig win0 sky130_fd_sc_hd__buf_2
-xbwin1 win1_in 0 0 vdd_dig vdd_dig win1 sky130_fd_sc_hd__buf_2
-xbwin2 win2_in 0 0 vdd_dig vdd_dig win2 sky130_fd_sc_hd__buf_2
-xbrsel0 sel0 win0 0 0 vdd_dig vdd_dig rsel0 sky130_fd_sc_hd__or2_1
-xbrsel1 sel1 win1 0 0 vdd_dig vdd_dig rsel1 sky130_fd_sc_hd__or2_1
-xbrsel2 sel2 win2 0 0 vdd_dig vdd_dig rsel2 sky130_fd_sc_hd__or2_1
+xbrsel0 rsel0_in 0 0 vdd_dig vdd_dig rsel0 sky130_fd_sc_hd__buf_2
+xbrsel1 rsel1_in 0 0 vdd_dig vdd_dig rsel1 sky130_fd_sc_hd__buf_2
+xbrsel2 rsel2_in 0 0 vdd_dig vdd_dig rsel2 sky130_fd_sc_hd__buf_2
 xbrshs0 rshs0_in 0 0 vdd_dig vdd_dig rshs0 sky130_fd_sc_hd__buf_2
 xbrshs1 rshs1_in 0 0 vdd_dig vdd_dig rshs1 sky130_fd_sc_hd__buf_2
 xbrshs2 rshs2_in 0 0 vdd_dig vdd_dig rshs2 sky130_fd_sc_hd__buf_2
@@ -156,12 +159,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(shs) v(shr) v(next) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold0) v(hold1) v(hold2)
+save v(shs) v(shr) v(next) v(ae_en) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold0) v(hold1) v(hold2)
 + v(out_sig) v(out_rst) v(rout_sig0) v(rout_sig1) v(rout_sig2) v(hout_rst0) v(hout_rst1) v(hout_rst2)
 + v(xref0.xslice.xcore.hold_s) v(xref1.xslice.xcore.hold_s) v(xref2.xslice.xcore.hold_s)
 + v(diode0) v(diode1) v(diode2) v(rdiode0) v(rdiode1) v(rdiode2) v(col) v(pd) v(xdut.xnext_signal.held) v(xdut.xnext_reset.held)
 run
-wrdata readout.dat v(shs) v(shr) v(next) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold0) v(hold1) v(hold2)
+wrdata readout.dat v(shs) v(shr) v(next) v(ae_en) v(rst0) v(rst1) v(rst2) v(rshs0) v(rshs1) v(rshs2) v(hold0) v(hold1) v(hold2)
 + v(out_sig) v(out_rst) v(rout_sig0) v(rout_sig1) v(rout_sig2) v(hout_rst0) v(hout_rst1) v(hout_rst2)
 + v(xref0.xslice.xcore.hold_s) v(xref1.xslice.xcore.hold_s) v(xref2.xslice.xcore.hold_s)
 + v(diode0) v(diode1) v(diode2) v(rdiode0) v(rdiode1) v(rdiode2) v(col)

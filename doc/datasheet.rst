@@ -39,8 +39,16 @@ Pins
      - Power-down of the column load. High turns the sinks off and opens ibias_n.
    * - ae_en
      - input
-     - Enable of the anti-eclipse clamp. High from the row reset to one clock after the reset
-       sample opens, in normal lines only.
+     - Enable of the anti-eclipse clamp. High from two clocks after the flush slot to one clock
+       after the reset sample opens, in normal lines only.
+   * - flush
+     - input
+     - Flush of the row reset. High pulls vrd to the flush level and sinks tens of microamps from
+       col. Low holds vrd at vdd.
+   * - vrd
+     - analog
+     - Reset-drain line of the column, to every pixel's reset drain. At vdd while flush is low,
+       power-down included.
    * - test_en
      - input
      - Connects the test-level string to col and its top to ref_hi.
@@ -80,16 +88,19 @@ Pins
      - Photodiode node, the gate of the source follower. The photodiode itself is a bench model.
    * - rst
      - input
-     - Soft reset through an nfet_01v8_lvt to vdd.
+     - Reset through an nfet_01v8_lvt from vrd.
    * - sel
      - input
      - Row select between the follower's source and col.
    * - col
      - analog
      - Column line.
+   * - vrd
+     - analog
+     - Reset drain, on the column's vrd line.
    * - vdd, vss
      - supply
-     - Supply and ground.
+     - Supply of the source follower, and ground.
 
 .. list-table:: Clamp reference (clamp_reference), one per array
    :header-rows: 1
@@ -127,21 +138,28 @@ Pins
    * - test_mode
      - input
      - Reads the eight test levels in place of pixels. A change acts only at the end of a line's hold.
+   * - reset_mode
+     - input
+     - Low for flush mode, high for soft mode. Taken only when run rises, so a frame never mixes
+       the two modes.
    * - pd, load_pd, test_en
      - output
      - To the slice pins of the same name.
    * - sel, rst
      - output
      - Row selects and row resets, ROWS bits each.
-   * - shs, shr, ae_en, tap
+   * - shs, shr, ae_en, flush, tap
      - output
-     - To the slice pins of the same name, tap as eight bits.
+     - To the slice pins of the same name, tap as eight bits. flush stays low in soft mode.
    * - ROWS
      - parameter
      - Rows read in turn (default 4).
    * - GAP_CYCLES, SAMPLE_CYCLES, RESET_CYCLES
      - parameter
      - Phase lengths in clock cycles (defaults 2, 50 and 25).
+   * - FLUSH_CYCLES
+     - parameter
+     - Flush slot at the start of each row reset (default 5), below RESET_CYCLES.
    * - HOLD_CYCLES
      - parameter
      - Hold after the reset sample (default 1000).
@@ -191,11 +209,13 @@ Operating conditions
      - inside the column's signal range at every corner
 
 A line starts with one clock in which every row select is off. The row select then rises, and one
-clock later the 1 us signal sample (shs) begins. A 40 ns gap, the 0.5 us soft reset, another 40 ns gap
-and the 1 us reset sample (shr) follow. The holds then keep both samples while the next stage reads
+clock later the 1 us signal sample (shs) begins. A 40 ns gap, the 0.5 us row reset, another 40 ns gap
+and the 1 us reset sample (shr) follow. In flush mode, the default, flush is high for the first
+0.1 us of the row reset. The holds then keep both samples while the next stage reads
 them, with the row still selected so that the column sits at the pixel's reset level. ae_en rises
-with the row reset and falls one clock after the reset sample opens, so the anti-eclipse clamp is
-enabled through the reset and the reset sample of every normal line. In test mode
+two clocks after the flush slot and falls one clock after the reset sample opens, so the anti-eclipse
+clamp is enabled through the soft part of the reset and the reset sample of every normal line. In
+test mode
 the column load is off, every row select is low, and line k samples tap k on shs and tap 7 on shr, so
 that level k is the output for V(tap7) - V(tap k). Tap k stays on one clock past the opening of shs,
 and one clock with every tap off separates it from tap 7. After any fall of pd or load_pd the first

@@ -209,9 +209,9 @@ Review of the first circuit
 Review of the finished column and of the second-stage plan
 ----------------------------------------------------------
 
-The findings below are closed by this stage. RR-2 and RR-5 (exposure) and SR-1, SR-2 and SR-4
-(flushed reset and exposure) belong to the next part of the stage, and the drawing part of RR-1 to
-the slice's layout. They stand as open items in ``signoff/pending``. Figures are from the run of
+The findings below were closed with the anti-eclipse clamp and the opened bias pins. SR-4 is closed
+with the flushed reset in the next section. RR-2 and RR-5 and SR-1 and SR-2 (exposure) belong to the
+next part of the stage, and the drawing part of RR-1 to the slice's layout. They stand as open items in ``signoff/pending``. Figures are from the run of
 ``.ci/run`` on a clean clone of commit 456a7c6, readout core extracted and the other blocks on the
 schematic.
 
@@ -277,3 +277,86 @@ schematic.
 Two statements of the review are also made good. The model's read-noise budget now counts the next
 stage's own kT/C, which the .noise estimate holds since it reads at the next stage's capacitor, and
 every document that says the core passes DRC says that antenna and density rules are not run.
+
+Review of the bias pins and clamp
+---------------------------------
+
+The findings below are closed with the flushed reset. CR-3's other part and CR-4 and CR-5 belong to
+the exposure control, and stand with it in ``signoff/pending``. Figures are from the run of
+``.ci/run`` on a clean clone of commit CIRUN, readout core extracted and the other blocks on the
+schematic, unless a note says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-4
+     - Running the existing benches in a second reset mode would add about 865 to 1256 s to CI.
+     - CI time
+     - Flush is the mode of every bench. Soft mode runs in the lag bench beside flush mode, and the
+       other soft-mode figures come from ``make soft-mode`` (``doc/soft_mode.rst``).
+     - CI time in the README; ``lag`` prints both modes.
+   * - CR-1
+     - The wake bench released its reference exactly 22 us before the first sample, so the wake
+       script's 22 us check rested on a few picoseconds of buffer skew.
+     - wake gives no figure after any new gate on pd
+     - The reference sequencer waits 1101 cycles, so its release comes 22.02 us before the sample.
+     - ``wake`` at the three corners (WAKEFIG).
+   * - CR-2
+     - A flush slot of 0.21 us would lower the normal reset level by about 36 mV at ss_cold against
+       the clamp's fixed level and take the clamp share to about 0.27 %.
+     - breaks clamp_share at ss_cold
+     - The flush slot is 0.1 us (FLUSH_CYCLES of 5), and the soft part of 0.4 us that follows sets the
+       reset level. The flush takes vrd to one lvt threshold below vdd, not to ground, so the soft part
+       starts 0.27 to 0.44 V under the soft-reset level.
+     - ``clamp_share`` in flush mode (CLAMPFIG).
+   * - CR-3 (flush)
+     - A shutter reset in power-down needs vrd at vdd whenever no flush is asked for.
+     - breaks wake or exposure
+     - reset_drain is driven by the flush line alone and holds vrd at vdd while flush is low, power-down
+       included. The sequencer raises flush only in the first cycles of a row reset in flush mode.
+     - ``sequencer_bench`` checks flush every cycle (no flush outside a reset pulse, in test mode or
+       in power-down); ``power`` with the array's reset drains on vrd.
+   * - CR-6
+     - A power bench that waited for the array's photodiodes to fall to their power-down level would
+       run about 0.9 ms, and CI was already at its 30-minute aim.
+     - CI and the power bench
+     - The array stub carries the other 479 rows' reset devices on vrd, each facing its photodiode,
+       whose level comes from the operating point, where the photodiode's leakage balances its off
+       reset device, about 0.09 V at ff_hot. The power bench keeps its length.
+     - ``power`` (PDFIG at ff_hot, against 40.0 nA without the array on vrd); CI time in the README.
+   * - CR-7
+     - About 108 uV of the 203 uV read-noise estimate at tt entered through the bias pins, and part of
+       it comes from the reference that an array shares, which shows as row noise.
+     - row noise, no row
+     - The noise bench prints the part through the bias pins (the total against noiseless pin
+       currents) and the part from the shared reference diodes (the total against the same run with
+       those diodes' noise shorted), each as the root of the difference of squares.
+     - ``noise`` at the three corners (NOISEFIG); stated in the datasheet.
+   * - CR-8
+     - With 317 more clamps on vclamp, vclamp was still 3.7 to 21 mV high when the reset sample
+       opened, and the clamp share rose to 0.38 to 0.55 %.
+     - every normal reset sample of an array is clamped
+     - The clamp's switch moved from its drain to its source (an 8/0.15 copy of the pixel select on
+       ae_en), so the clamp's drain stays at vdd and its channel is parted from the column while ae_en
+       is low. clamp_reference runs four replica units at 4 uA each, the current density of before,
+       with a 16 uA sink and 10 pF on vclamp.
+     - ``eclipse`` with an edge's load on vclamp, 319 more clamps with their switches from kit
+       devices, dark and eclipsed (ECLIPSEFIG).
+   * - CR-9
+     - The settling script looked at the last 0.32 to 0.52 us of a reference's window only, and at
+       ff_hot fitted the reference against its photodiode with a free slope, which also absorbed a
+       ramp of the reference's own.
+     - the acquisition rows' reference guard is blind at ff_hot
+     - The photodiode is taken out at the photodiode-to-column gain measured in the same run between
+       the line's two openings, and the rest must stay within 0.05 mV. The reference columns' next
+       stages sample in the first two lines only, and the readout bench's reference selects come
+       from sources of their own, so a signal reference is judged over 2.30 us.
+     - The settling script's tests (a source leaking 1 mV/us with a ramp of its own is refused);
+       ``acquire``, ``readout`` and ``core_acquire`` at ff_hot (SETTLEFIG).
+

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from zebcolumn import settling
-from zebcolumn.settling import Check, Sample, settling_errors
+from zebcolumn.settling import Check, Gain, Sample, settling_errors
 from zebcolumn.waveform import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -167,15 +167,19 @@ def test_check_groups_apply_the_rules_but_add_no_error(tmp_path):
         errors_of(table, checks=[Check("v(shs)", "v(shs_ref)", "v(drifting_ref)")])
 
 
-def tracking_run(path, reference_follows):
-    """Photodiode leaking 1 mV/us, with a reference that follows it or ramps on its own."""
+def tracking_run(path, reference_follows, ramp=0.0, measured=0.8):
+    """Photodiode leaking 1 mV/us from the reference's closing, with a reference that follows it or ramps on its own.
+
+    The reference follows at a gain of 0.8, plus a ramp of its own in V/s, and v(column) follows the photodiode
+    at the measured gain.
+    """
     table = column_run(path)
     time = table.time
-    photodiode = 1.3 - 1e3 * time
-    reference = table.column("v(hold_s_ref)").copy()
     late = time > 6.5e-6
+    photodiode = 1.3 - 1e3 * np.where(late, time - 6.5e-6, 0.0)
+    reference = table.column("v(hold_s_ref)").copy()
     if reference_follows:
-        reference[late] += 0.8 * (photodiode[late] - 1.3)
+        reference[late] += 0.8 * (photodiode[late] - 1.3) + ramp * (time[late] - 6.5e-6)
         photodiode_column = photodiode
     else:
         reference[late] -= 0.8e3 * time[late]
@@ -183,7 +187,14 @@ def tracking_run(path, reference_follows):
     columns = {name: table.column(name) for name in table.names}
     columns["v(hold_s_ref)"] = reference
     columns["v(diode)"] = photodiode_column
+    columns["v(column)"] = 0.4 + measured * photodiode_column
     return read_table(write_table(path, columns))
+
+
+TRACKS = {"v(hold_s_ref)": "v(diode)"}
+
+# the reset sample opening at 8 us to the signal sample opening at 13 us, over which the photodiode leaks 5 mV
+GAINS = {"v(hold_s_ref)": Gain("v(column)", "v(diode)", "v(shr)", "v(shs)")}
 
 
 def test_reference_that_follows_its_leaking_source_is_accepted(tmp_path):
@@ -191,7 +202,7 @@ def test_reference_that_follows_its_leaking_source_is_accepted(tmp_path):
 
     with pytest.raises(MeasurementError, match="sample 3 .* moved"):
         errors_of(table)
-    errors = errors_of(table, inputs={"v(hold_s_ref)": "v(diode)"})
+    errors = errors_of(table, inputs={"v(hold_s_ref)": "v(diode)"}, gains=GAINS)
     assert errors[:2] == pytest.approx([-0.8, -0.5], abs=1e-5)
 
 
@@ -200,6 +211,48 @@ def test_reference_ramping_against_a_still_source_is_refused(tmp_path):
 
     with pytest.raises(MeasurementError, match="sample 3 .* moved 3.98"):
         errors_of(table, inputs={"v(hold_s_ref)": "v(diode)"})
+
+
+def test_reference_following_its_leaking_source_at_the_measured_gain_passes(tmp_path):
+    table = tracking_run(tmp_path / "run.dat", reference_follows=True)
+
+    # the reference is 0.8 x 6.6 mV below its start at the read, 13.1 us
+    assert errors_of(table, inputs=TRACKS, gains=GAINS) == pytest.approx([-0.8, -0.5, 0.3 + 5.28], abs=1e-4)
+
+
+def test_reference_ramping_on_its_own_as_well_is_refused(tmp_path):
+    table = tracking_run(tmp_path / "run.dat", reference_follows=True, ramp=1e-3 / 1e-6)
+
+    # a free slope of 1.8 would have taken the whole ramp out
+    with pytest.raises(MeasurementError, match=r"sample 3 .* moved 4.98\d* mV apart from v\(diode\) at a gain of 0.8"):
+        errors_of(table, inputs=TRACKS, gains=GAINS)
+
+
+def test_gain_off_by_a_factor_of_2_or_in_sign_is_refused(tmp_path):
+    half = tracking_run(tmp_path / "half.dat", reference_follows=True, measured=0.4)
+    inverted = tracking_run(tmp_path / "inverted.dat", reference_follows=True, measured=-0.8)
+
+    with pytest.raises(MeasurementError, match=r"sample 3 .* moved 1.99\d* mV .* at a gain of 0.4000 "):
+        errors_of(half, inputs=TRACKS, gains=GAINS)
+    with pytest.raises(MeasurementError, match=r"sample 3 .* moved 7.96\d* mV .* at a gain of -0.8000"):
+        errors_of(inverted, inputs=TRACKS, gains=GAINS)
+
+
+def test_missing_or_garbled_gain_is_refused(tmp_path):
+    table = tracking_run(tmp_path / "run.dat", reference_follows=True)
+
+    def gain_of(*stretch):
+        return {"v(hold_s_ref)": Gain(*stretch)}
+
+    # sample 1 passes, as its photodiode is still until the reference's second closing
+    with pytest.raises(MeasurementError, match=r"sample 3 .* no gain is given for v\(hold_s_ref\)"):
+        errors_of(table, inputs=TRACKS)
+    with pytest.raises(MeasurementError, match=r"no column v\(nothing\)"):
+        errors_of(table, inputs=TRACKS, gains=gain_of("v(nothing)", "v(diode)", "v(shr)", "v(shs)"))
+    with pytest.raises(MeasurementError, match=r"v\(shr\) does not open after 13.000050 us"):
+        errors_of(table, inputs=TRACKS, gains=gain_of("v(column)", "v(diode)", "v(shs)", "v(shr)"))
+    with pytest.raises(MeasurementError, match=r"v\(hold_r_ref\) moved 0.0000 mV .* too little to measure a gain"):
+        errors_of(table, inputs=TRACKS, gains=gain_of("v(column)", "v(hold_r_ref)", "v(shr)", "v(shs)"))
 
 
 def test_only_openings_that_a_reference_follows_are_measured(tmp_path):
@@ -244,6 +297,24 @@ def test_command_line_failures_print_no_figure(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert len(captured.err.splitlines()) == 5
+
+
+def test_command_line_needs_a_gain_for_every_tracked_reference(tmp_path, capsys):
+    tracking_run(tmp_path / "run.dat", reference_follows=True)
+    tracks = ["--tracks", "v(hold_s_ref)", "v(diode)"]
+    gain = ["--gain", "v(hold_s_ref)", "v(column)", "v(diode)", "v(shr)", "v(shs)"]
+
+    assert settling.main(command(tmp_path / "run.dat", *tracks, *gain)) == 0
+    assert float(capsys.readouterr().out.splitlines()[3].split(" = ")[1]) == pytest.approx(5.58, abs=1e-3)
+
+    assert settling.main(command(tmp_path / "run.dat", *tracks)) == 2
+    assert settling.main(command(tmp_path / "run.dat", *gain)) == 2
+    assert settling.main(command(tmp_path / "run.dat", *tracks, *gain[:-1])) == 2
+    assert settling.main(command(tmp_path / "run.dat", *tracks, *gain[:2], "v(nothing)", *gain[3:])) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "v(hold_s_ref) needs both --tracks and --gain" in captured.err
+    assert len(captured.err.splitlines()) == 4
 
 
 def test_module_exit_status(tmp_path):

@@ -6,9 +6,6 @@ import numpy as np
 from zebcolumn import cli
 from zebcolumn.waveform import MeasurementError, falls, read_clock, read_table
 
-# points needed to separate tracking from settling
-MINIMUM_FIT = 10
-
 
 @dataclass(frozen=True)
 class Sample:
@@ -26,6 +23,14 @@ class Check:
 
 
 @dataclass(frozen=True)
+class Gain:
+    node: str
+    source: str
+    first_clock: str
+    second_clock: str
+
+
+@dataclass(frozen=True)
 class ReferenceRules:
     window: float = 5e-6
     moved: float = 0.05e-3
@@ -35,7 +40,9 @@ class ReferenceRules:
     margin: float = 20e-9
 
 
-def settled_reference(table, reference_clock, reference_node, dut_opening, quiet_falls, rules, label, inputs={}):
+def settled_reference(
+    table, vdd, reference_clock, reference_node, dut_opening, quiet_falls, rules, label, inputs={}, gains={}
+):
     """Reference opening matched to a DUT opening, refusing a reference that had not settled."""
     opening = reference_clock.nearest_opening(dut_opening)
     if opening is None or abs(opening - dut_opening) > rules.match:
@@ -58,29 +65,62 @@ def settled_reference(table, reference_clock, reference_node, dut_opening, quiet
 
     stop = opening - rules.margin
     moved = table.excursion(reference_node, start, stop)
-    if reference_node in inputs:
-        moved = untracked_excursion(table, reference_node, inputs[reference_node], start, stop, rules.moved)
+    apart = ""
+    source = inputs.get(reference_node)
+    if source is not None and table.excursion(source, start, stop) > rules.moved:
+        if reference_node not in gains:
+            raise MeasurementError(f"{label}: no gain is given for {reference_node}, which follows {source}")
+        gain = measured_gain(table, vdd, gains[reference_node], opening, rules, label)
+        moved = untracked_excursion(table, reference_node, source, gain, start, stop)
+        apart = f" apart from {source} at a gain of {gain:.4f}"
     if moved > rules.moved:
         raise MeasurementError(
-            f"{label}: {reference_node} moved {moved * 1e3:.4f} mV in the {(stop - start) * 1e6:.3f} us "
+            f"{label}: {reference_node} moved {moved * 1e3:.4f} mV{apart} in the {(stop - start) * 1e6:.3f} us "
             f"before its opening, more than {rules.moved * 1e3:g} mV"
         )
     return opening
 
 
-def untracked_excursion(table, node, source, start, stop, still):
-    """Excursion of a node less the part that follows its source linearly.
+def untracked_excursion(table, node, source, gain, start, stop):
+    """Excursion of a node less the part that follows its source at the given gain.
 
-    A pixel's photodiode leaks about 1 mV/us at 85 C, so a settled reference still moves with it. Where the
-    source itself moved less than the allowed motion, nothing is taken out.
+    A pixel's photodiode leaks about 1 mV/us at 85 C, so a settled reference still moves with it. The leak is
+    linear in time, so a slope fitted over the window would also take out any drift of the node's own, and the
+    gain is measured away from the window instead.
     """
     inside = (table.time > start) & (table.time < stop)
-    values, drive = table.signal(node)[inside], table.signal(source)[inside]
-    if values.size < MINIMUM_FIT or np.ptp(drive) <= still:
-        return table.excursion(node, start, stop)
-    slope, offset = np.polyfit(drive, values, 1)
-    residual = values - (offset + slope * drive)
-    return float(np.ptp(residual))
+    times = np.concatenate([[start], table.time[inside], [stop]])
+    untracked = np.interp(times, table.time, table.signal(node) - gain * table.signal(source))
+    return float(np.ptp(untracked))
+
+
+def measured_gain(table, vdd, gain, opening, rules, label):
+    """Change of a node over the change of its photodiode between two sample openings.
+
+    The stretch runs from the last opening of the first clock up to the reference opening to the next opening of
+    the second clock. Across the row reset of a double sample the photodiode moves by a whole signal.
+    """
+    first = read_clock(table, gain.first_clock, vdd).openings
+    first = first[first <= opening + rules.match]
+    if not first.size:
+        raise MeasurementError(f"{label}: {gain.first_clock} does not open before the reference to start its gain")
+    start = float(first[-1])
+
+    second = read_clock(table, gain.second_clock, vdd).openings
+    second = second[second > start]
+    if not second.size:
+        raise MeasurementError(
+            f"{label}: {gain.second_clock} does not open after {start * 1e6:.6f} us to end its gain"
+        )
+    stop = float(second[0])
+
+    swing = table.value_at(gain.source, stop) - table.value_at(gain.source, start)
+    if abs(swing) <= rules.moved:
+        raise MeasurementError(
+            f"{label}: {gain.source} moved {abs(swing) * 1e3:.4f} mV from {start * 1e6:.6f} to {stop * 1e6:.6f} us, "
+            f"too little to measure a gain"
+        )
+    return (table.value_at(gain.node, stop) - table.value_at(gain.node, start)) / swing
 
 
 def openings_in_time_order(table, vdd, groups, kind, match):
@@ -106,7 +146,9 @@ def openings_in_time_order(table, vdd, groups, kind, match):
     return events
 
 
-def settling_errors(table, vdd, samples, checks=(), quiet=(), delay=100e-9, rules=ReferenceRules(), inputs={}):
+def settling_errors(
+    table, vdd, samples, checks=(), quiet=(), delay=100e-9, rules=ReferenceRules(), inputs={}, gains={}
+):
     """Signed errors in mV of every sample, in time order, after every reference has passed its rules."""
     if not samples:
         raise MeasurementError("no sample group given")
@@ -116,7 +158,9 @@ def settling_errors(table, vdd, samples, checks=(), quiet=(), delay=100e-9, rule
     for index, (opening, check, _) in enumerate(openings_in_time_order(table, vdd, checks, "check", rules.match), start=1):
         label = f"check {index} ({check.dut_clock} opening at {opening * 1e6:.6f} us)"
         reference_clock = read_clock(table, check.reference_clock, vdd)
-        settled_reference(table, reference_clock, check.reference_node, opening, quiet_falls, rules, label, inputs)
+        settled_reference(
+            table, vdd, reference_clock, check.reference_node, opening, quiet_falls, rules, label, inputs, gains
+        )
 
     # samples against their references
     errors = []
@@ -125,7 +169,7 @@ def settling_errors(table, vdd, samples, checks=(), quiet=(), delay=100e-9, rule
         label = f"sample {index} ({sample.dut_clock} opening at {opening * 1e6:.6f} us)"
         reference_clock = read_clock(table, sample.reference_clock, vdd)
         reference_opening = settled_reference(
-            table, reference_clock, sample.reference_node, opening, quiet_falls, rules, label, inputs
+            table, vdd, reference_clock, sample.reference_node, opening, quiet_falls, rules, label, inputs, gains
         )
 
         read = opening + delay
@@ -160,6 +204,11 @@ def argument_parser():
         "--tracks", nargs=2, action="append", default=[], metavar=("REF_NODE", "SOURCE"),
         help="reference that follows a slowly moving source, repeatable",
     )
+    parser.add_argument(
+        "--gain", nargs=5, action="append", default=[],
+        metavar=("REF_NODE", "NODE", "SOURCE", "FIRST_CLK", "SECOND_CLK"),
+        help="gain at which a tracked reference follows its source, NODE over SOURCE between two openings, repeatable",
+    )
     parser.add_argument("--delay", type=cli.non_negative, default=100e-9, metavar="S", help="read after opening")
     parser.add_argument("--window", type=cli.positive, default=5e-6, metavar="S", help="reference stability window")
     parser.add_argument("--moved", type=cli.non_negative, default=0.05e-3, metavar="V", help="largest reference motion")
@@ -169,13 +218,19 @@ def argument_parser():
 
 
 def measure(arguments):
+    inputs = dict(arguments.tracks)
+    gains = {node: Gain(*stretch) for node, *stretch in arguments.gain}
+    unpaired = sorted(set(inputs) ^ set(gains))
+    if unpaired:
+        raise cli.UsageError(f"{unpaired[0]} needs both --tracks and --gain")
+
     table = read_table(arguments.file)
     rules = ReferenceRules(arguments.window, arguments.moved, arguments.match, arguments.guard)
     errors = settling_errors(
         table, arguments.vdd,
         samples=[Sample(*group) for group in arguments.sample],
         checks=[Check(*group) for group in arguments.check],
-        quiet=arguments.quiet, delay=arguments.delay, rules=rules, inputs=dict(arguments.tracks),
+        quiet=arguments.quiet, delay=arguments.delay, rules=rules, inputs=inputs, gains=gains,
     )
     return settling_figures(arguments.name, errors)
 

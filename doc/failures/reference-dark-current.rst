@@ -10,6 +10,11 @@ Cause: the stillness rule assumed a still source. The reference had settled, and
 own photodiode.
 
 Fix: for each reference the bench names the photodiode it follows (``--tracks``). Where that
-photodiode moved by more than the allowed motion, the script fits the reference against it over the
-window and judges the remainder. A reference that ramps at 1 mV/us against a still photodiode is
+photodiode moved by more than the allowed motion, the script fitted the reference against it over the
+window and judged the remainder. A reference that ramps at 1 mV/us against a still photodiode is
 still refused (``tests/test_measure_settling.py``).
+
+The fit's slope was free, so it also took out a ramp of the reference's own that ran alongside a
+moving photodiode. The script now takes the photodiode out at the photodiode-to-column gain that the
+bench measures in the same run (``--gain``, between the line's two openings), so any ramp of the
+reference's own counts in full, and a leaking source with a ramp of its own is refused in the tests.

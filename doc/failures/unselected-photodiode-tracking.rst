@@ -11,6 +11,7 @@ but a deselected one rises, as its follower's source charges up and pulls the ga
 gate-source capacitance. The wider follower doubled that coupling (about 0.18 V at deselection, then
 a slow creep), so row 0's photodiode no longer moved with row 2's, and the fit left the drift in.
 
-Fix: a third reference core follows row 2 alone, and each reference is fitted against its own row's
+Fix: a third reference core follows row 2 alone, and each reference is judged against its own row's
 photodiode, in ``acquire`` and in the core's ``core_acquire``. The rule that a reference may move at
-most 0.05 mV is unchanged.
+most 0.05 mV is unchanged. The photodiode is now taken out at the gain measured in the run, no longer
+by a fit (see the note on the reference refused for photodiode dark current).

@@ -11,6 +11,7 @@ makes every phase from a 50 MHz clock.
 ```
  pixel3t (bench array)          zebcolumn (one column slice)
  diode -> rst, sf, sel - col --+-- column_load   (ibias_n through a switch opened by load_pd)
+ reset drain --------- vrd ----+-- reset_drain   (flush)
                                +-- test_levels   (ref_hi, ref_lo, tap0..tap7, test_en)
                                +-- eclipse_clamp (vclamp, ae_en)
                                +-- readout_core
@@ -19,25 +20,30 @@ makes every phase from a 50 MHz clock.
                                      bias and power-down (pd)
                                +-- bias_switch   (ibias_p, opened by pd)
  clamp_reference (one per array) -> vclamp
- sequencer (rtl/sequencer.sv) -> pd, load_pd, sel, rst, shs, shr, ae_en, test_en, tap
+ sequencer (rtl/sequencer.sv) -> pd, load_pd, sel, rst, flush, shs, shr, ae_en, test_en, tap
                                  through sky130_fd_sc_hd buffers
 ```
 
 The column is made ready for an array of 15 um pixels. Its benches load col with the wire of a
-480-row column (7.2 mm, 1.4 pF) besides the 479 off row selects. The anti-eclipse clamp holds col
+480-row column (7.2 mm, 1.4 pF) besides the 479 off row selects, and vrd with the other rows' reset
+drains and 7.2 mm of wire. The pixel's reset drain sits on the column's vrd line. In flush mode, the
+default, reset_drain pulls vrd to one lvt threshold below vdd and sinks the column for the first
+0.1 us of every row reset, so every pixel and the column start the soft part of the reset from the
+same levels, whatever the last frame was, and the soft reset's image lag is gone. The sequencer's
+reset_mode input selects soft mode instead, with vrd held at vdd. The anti-eclipse clamp holds col
 during the reset sample of a normal line, so that a pixel too bright to keep its reset level reads
-at least full scale instead of black. The clamp is a copy of the pixel follower whose gate sits on
-vclamp, which clamp_reference makes from a replica of the pixel's reset device run at a current
-density about a thousand times that of a soft reset's end. The clamp's level then tracks the
-soft-reset level over process and supply, about 6.5 n vt below it, a drop that grows with
-temperature as the clamp's subthreshold share of the load current asks. In power-down both bias pins
-are opened by series switches while the mirror gate and the follower bias are held at their off
-rails, so the array's bias references may stay on.
+at least full scale instead of black. The clamp is a copy of the pixel follower and row select whose
+gate sits on vclamp, which clamp_reference makes for a whole edge of the array from replicas of the
+pixel's reset device run at a current density about a thousand times that of a soft reset's end.
+The clamp's level then tracks the soft-reset level over process and supply, about 6.5 n vt below
+it, a drop that grows with temperature as the clamp's subthreshold share of the load current asks.
+In power-down both bias pins are opened by series switches while the mirror gate and the follower
+bias are held at their off rails, so the array's bias references may stay on.
 
 readout_core is drawn by one script (`layout/readout_core.tcl`) and the column's benches simulate its
 extracted netlist, with capacitance only. The pixel, the column load, the test-level generator, the
-clamp, the clamp reference and the bias switch stay schematics, with estimated wire loads at the
-slice. The eight 250 fF MIM units of the two holds
+clamp, the clamp reference, the bias switch and the reset drain stay schematics, with estimated wire
+loads at the slice. The eight 250 fF MIM units of the two holds
 form a common-centroid 2 x 4 array, the followers are split into halves placed A B B A with
 dummies, the current-source units and the bias diode share one common-centroid row, and grounded
 metal shields the hold nodes from each other, the clocks and the outputs. The core is 80.8 x 93.2 um
@@ -179,7 +185,7 @@ datasheet's curves also need the packages in `doc/requirements.txt`.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells pixel3t, column_load, sample_hold, pmos_follower, test_levels, eclipse_clamp, clamp_reference, bias_switch |
+| `xschem/` | leaf cells pixel3t, column_load, sample_hold, pmos_follower, test_levels, eclipse_clamp, clamp_reference, bias_switch, reset_drain |
 | `spice/` | readout_core and the zebcolumn slice |
 | `layout/` | the readout_core layout script and the script that draws its picture |
 | `rtl/` | the sequencer |
