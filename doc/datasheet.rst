@@ -102,7 +102,7 @@ Pins
      - supply
      - Supply of the source follower, and ground.
 
-.. list-table:: Clamp reference (clamp_reference), one per array
+.. list-table:: Clamp reference (clamp_reference), one per array edge
    :header-rows: 1
    :widths: 16 10 74
 
@@ -111,10 +111,10 @@ Pins
      - Function
    * - ibias
      - bias
-     - Reference, 1 uA into the pin. Four times this flows through the replica.
+     - Reference, 1 uA into the pin. Sixteen times this flows through the four replica units.
    * - vclamp
      - output
-     - Clamp level for every slice's vclamp pin, held by a 1 pF MIM capacitor.
+     - Clamp level for the vclamp pins of an edge's 320 slices, held by 10 pF of MIM.
    * - vdd, vss
      - supply
      - Supply and ground.
@@ -193,7 +193,7 @@ Operating conditions
      - from an external reference, which may stay on in power-down
    * - clamp_reference ibias
      - 1 uA
-     - one reference per array, 5 uA drawn from vdd in all
+     - one reference per array edge, 17 uA drawn from vdd in all
    * - Clock
      - 50 MHz
      - 20 ns cycle
@@ -407,7 +407,7 @@ Anti-eclipse clamp
 
 A pixel lit so brightly that its photodiode falls through the reset sample would lose its reset
 level before shr opens, and its double-sampled output would fall toward zero. While ae_en is high
-the clamp, a copy of the pixel follower with its gate on vclamp, holds col at about one follower Vgs
+the clamp, a copy of the pixel follower and row select with its gate on vclamp, holds col at about one follower Vgs
 below vclamp. clamp_reference sets vclamp from a replica of the pixel's reset device that carries
 4 uA, about a thousand times the current density at the end of a soft reset, so that vclamp sits
 about 6.5 n vt below the soft-reset level and follows it over process and supply. A normal reset
@@ -529,8 +529,8 @@ holds vbp at vdd. A reference leg that stays on then sees an open pin and carrie
 the array's bias generator need not power down. The benches feed each pin from a mirror leg of
 their own, a pfet leg into ibias_n and an nfet leg out of ibias_p, each mirrored from a fixed
 current, and the power figures count the legs but not the reference diodes or the clamp reference,
-which the whole array shares. clamp_reference stays on in power-down and draws its 5 uA once per
-array.
+which the whole array shares. clamp_reference stays on in power-down and draws its 17 uA once per
+array edge.
 
 Image lag of the pixel
 ----------------------

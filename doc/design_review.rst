@@ -178,7 +178,8 @@ Review of the first circuit
      - ``lag``, run at three corners by ``make lag`` within ``make check`` and judged by no row: 6.3 %
        at tt, 4.9 % at ss_cold and 8.0 % at ff_hot of a 250 mV bright frame after three dark frames
        (core extracted). The bright pixel's reset falls 40 to 50 mV short, not the 0.17 V seen before
-       LR-1, which came from the 1.3 V starts.
+       LR-1, which came from the 1.3 V starts. With the flushed reset the bench is the ``lag`` row,
+       judged in flush mode at the three corners, with soft mode printed beside it.
    * - LR-3
      - Consecutive row selects, and tap k against tap 7 in test mode, change on the same clock edge.
      - breaks the non-overlap of phases

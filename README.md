@@ -19,7 +19,7 @@ makes every phase from a 50 MHz clock.
                                      sample_hold (shr) -> pmos_follower -> out_rst
                                      bias and power-down (pd)
                                +-- bias_switch   (ibias_p, opened by pd)
- clamp_reference (one per array) -> vclamp
+ clamp_reference (one per array edge) -> vclamp
  sequencer (rtl/sequencer.sv) -> pd, load_pd, sel, rst, flush, shs, shr, ae_en, test_en, tap
                                  through sky130_fd_sc_hd buffers
 ```
@@ -116,6 +116,7 @@ bef3afc, whose circuits and benches are those of 456a7c6.
 | offset budget by device pair | `doc/offset_budget.rst` | `make offset_budget` |
 | offset with 30 samples at three corners, test levels with 30 samples at tt | `doc/mismatch.rst` | `make mismatch` |
 | linearity of the model over 256 levels and the read-noise budget by source, at three corners | `doc/model_records.rst` | `make model-records` |
+| acquire, readout and eclipse in soft mode at three corners | `doc/soft_mode.rst` | `make soft-mode` |
 | the datasheet's curves | `doc/datasheet_*.png` | `make datasheet-plots` |
 
 ## Model
@@ -137,7 +138,7 @@ printed by
     make column
 
 The whole of CI (netlists, sequencer builds, synthesis check, `signoff run` on every configuration
-in `signoff/`, the pytest tests, the lag bench at three corners and the open items) is run by
+in `signoff/`, the pytest tests and the open items) is run by
 
     .ci/run
 
