@@ -396,10 +396,38 @@ whose circuits and benches are those of 456a7c6.
 The read noise is an estimate from .noise of the tracking state at the next stage's sample, taken for
 two uncorrelated samples, since ngspice has no periodic noise analysis. It is read at the next
 stage's capacitor, so it holds the next stage's own kT/C, and the model's noise budget counts that
-term too. It also holds the noise of the bench's bias legs, which took the estimate from 171 to
-203 uV at tt when they replaced the ideal bench currents and which the model's budget leaves out. The
-part that comes through ibias_p moves both followers alike and would cancel in the double-sampled
-output, which the estimate for two uncorrelated samples does not credit. The sequencer's bench (0 failed
+term too. It also holds the noise of the bench's bias legs, which the model's budget leaves out. The
+noise bench prints that part, the total against the same circuit with noiseless currents on both
+pins, and the share of it that comes from the legs' reference diodes, the total against the same
+circuit with those diodes' noise shorted at their gates. Each part is the root of the difference of
+squares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read noise (uV rms, estimate from .noise)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Total
+     - 203
+     - 166
+     - 243
+   * - Entering through the bias pins
+     - 108
+     - 87
+     - 129
+   * - From the shared reference, row noise
+     - 67
+     - 56
+     - 79
+
+In an array one reference feeds every column's legs, so its part appears in every column of a row
+alike. That is row noise, seen as horizontal banding, and the eye finds it at a fraction of the
+random noise, so the reference that an array puts on ibias_n and ibias_p should be filtered or made
+quieter than the bench's. The part that comes through ibias_p moves both followers alike and would
+cancel in the double-sampled output, which the estimate for two uncorrelated samples does not credit.
+These figures are from the run of ``.ci/run`` on a clean clone of commit ea5da25. The sequencer's bench (0 failed
 checks) and reset test (no unknown output in eight parameter sets) pass in the same run.
 
 Anti-eclipse clamp
@@ -407,14 +435,24 @@ Anti-eclipse clamp
 
 A pixel lit so brightly that its photodiode falls through the reset sample would lose its reset
 level before shr opens, and its double-sampled output would fall toward zero. While ae_en is high
-the clamp, a copy of the pixel follower and row select with its gate on vclamp, holds col at about one follower Vgs
-below vclamp. clamp_reference sets vclamp from a replica of the pixel's reset device that carries
-4 uA, about a thousand times the current density at the end of a soft reset, so that vclamp sits
-about 6.5 n vt below the soft-reset level and follows it over process and supply. A normal reset
-sample then sits far enough above the clamped level that the clamp carries a negligible share of the
-load, and that distance grows with temperature as the clamp's subthreshold share asks. The pixel
-follower is 20/0.5, which puts the ss_cold dark column at 0.445 V, high enough for the clamped
-level to stay a full-scale output above the eclipsed pixel's own signal sample.
+the clamp, a copy of the pixel follower and row select with its gate on vclamp, holds col at about
+one follower Vgs below vclamp. The clamp's switch sits at its source, where the pixel's select sits,
+so the clamp's drain stays at vdd, and while ae_en is low its channel is parted from the column. A
+flushed or eclipsed column then draws no charge from vclamp. clamp_reference sets vclamp from four
+replicas of the pixel's reset device that carry 4 uA each, about a thousand times the current
+density at the end of a soft reset, so that vclamp sits about 6.5 n vt below the soft-reset level
+and follows it over process and supply. A normal reset sample then sits far enough above the clamped
+level that the clamp carries a negligible share of the load, and that distance grows with
+temperature as the clamp's subthreshold share asks. The pixel follower is 20/0.5, which keeps the
+clamped level a full-scale output above the eclipsed pixel's own signal sample at ss_cold.
+
+vclamp is one line for a whole edge of the array, 320 slices of a 640 x 480 array, and every slice
+couples charge onto it through its clamp. clamp_reference is sized for that load. Its 16 uA sink
+and 10 pF of MIM bring vclamp back within a tenth of a millivolt of its level before the reset
+sample opens, with every other column dark and with most of the edge eclipsed. The eclipse bench
+carries the edge besides the three columns under test: 159 clamps whose columns are eclipsed in
+every line and 160 whose columns are dark but for the measured line, each group made of kit devices
+with its pixels, load, reset drain and column capacitance.
 
 The ``eclipse`` bench reads three columns side by side. In one, a pixel is lit at 100 nA through its
 whole line. In another, a pixel is driven far past the range in its frame and kept dark in its line.
@@ -532,41 +570,69 @@ current, and the power figures count the legs but not the reference diodes or th
 which the whole array shares. clamp_reference stays on in power-down and draws its 17 uA once per
 array edge.
 
-Image lag of the pixel
-----------------------
+Flushed reset
+-------------
 
-The reference 3T pixel has a soft reset, whose level depends on the level that the reset starts
-from. A pixel reset from a bright frame therefore comes back below a dark one, and the next frame
-reads part of that shortfall as signal. This is a property of the pixel, and no row of the
-specification judges it. The ``lag`` bench reads three dark frames, one bright frame with a 250 mV
-photodiode swing and one dark frame, on 4.62 us lines, and gives the dark frame's output after the
-bright one as a share of the bright frame's output, both taken against a pixel that stays dark.
+The pixel's reset drain sits on the column's vrd line rather than on vdd. A plain soft reset leaves a
+level that depends on where the reset starts, so a pixel reset from a bright frame comes back below
+a dark one and the next frame reads part of the shortfall as signal (image lag). In flush mode, the
+sequencer's default, flush is high for the first 0.1 us of every row reset. reset_drain then pulls
+vrd to one lvt threshold below vdd, where the reset device conducts hard and sets every pixel of the
+row to the same level, and it sinks tens of microamps from col, which brings the column to the
+follower's level from any line before. vrd then returns to vdd, and the remaining 0.4 us is a soft
+reset from that common start. The column has to be brought down as well, because its rise after the
+flush couples into the photodiode through the follower's gate, and a column left at its last level
+would carry the last frame into the reset (see the note on the flush of the reset drains alone).
+ae_en rises two clocks after the flush slot, since the column then sits below the clamp's level.
+Soft mode (reset_mode high) holds vrd at vdd and leaves the column alone.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Lag (%)
-     - Dark-frame output after the bright one (mV)
-     - Bright-frame output (mV)
-   * - tt
-     - 5.47
-     - 11.5
-     - 210.7
-   * - ss_cold
-     - 4.08
-     - 8.5
-     - 208.8
-   * - ff_hot
-     - 7.14
-     - 14.9
-     - 208.1
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Image lag, flush mode (%)
+     - 0.0036
+     - 0.0200
+     - 0.0057
+     - 0.5
+   * - Image lag, soft mode (%)
+     - 7.04
+     - 4.91
+     - 9.64
+     -
+   * - Flush level on vrd (V)
+     - 1.006
+     - 0.783
+     - 1.243
+     -
+   * - vrd back within 1 mV of vdd after the flush slot (ns)
+     - 6.0
+     - 8.0
+     - 5.2
+     -
 
-These figures are printed by ``make lag`` in the run of ``.ci/run`` on a clean clone of commit 456a7c6
-(reference pixel on the schematic, readout core extracted). They were 6.29, 4.90 and 8.00 % at
-67ed83a, before this stage's pixel follower, column wire, clamp and bias legs. In trial runs outside the bench, with one
-to five dark frames ahead of the bright one, the lag grew with their number, since a dark pixel's
-soft-reset level creeps up from frame to frame.
+The ``lag`` bench reads three dark frames, one bright frame with a 250 mV photodiode swing and one
+dark frame, on 4.62 us lines, and gives the size of the dark frame's output after the bright one as
+a share of the bright frame's output, both taken against a pixel that stays dark. It reads a flushed
+pair and a soft pair of columns side by side. vrd carries the array's load, the other 479 rows' off
+reset devices facing their photodiodes and 1.4 pF of wire. These figures are from the run of
+``.ci/run`` on a clean clone of commit ea5da25 (reference pixel and reset_drain on the schematic,
+readout core extracted), and the flush mode's lag is judged as the project's own row lag. The soft
+reset's lag grows with the number of dark frames ahead of the bright one, since a dark pixel's
+soft-reset level creeps up from frame to frame. Both pairs take the photocurrent that gives the
+flushed pixel a 250 mV swing. The soft pixel's bright frame then reads 173.6 mV at tt, less than the
+flushed pixel's 215.5 mV by its own reset's shortfall, which is why its lag reads higher than the
+5.47 % of the soft-only bench at 456a7c6, where the photocurrent was set on the soft pixel itself.
+
+The flush costs a little power. While flush is high, about 0.1 mA flows from vdd through the level
+device and the pull-down, and tens of microamps through the pixel follower into the column sink.
+On the benches' 4.62 us lines this adds about 5 uW to the active power at tt, and about 1 uW on a
+line with the 20 us hold. The flush level lies well above ground, so the off reset devices of the
+rows that integrate do not conduct from their photodiodes into vrd during a flush.
 
 Curves
 ------
