@@ -199,8 +199,8 @@ Operating conditions
      - 20 ns cycle
    * - Column load of the array
      - 479 off row selects and 1.4 pF of wire
-     - a 480-row column of 15 um pixels, 5.6 to 6.3 pF with the hold from the model's block run in
-       the CI run of 456a7c6
+     - a 480-row column of 15 um pixels, 5.7 to 6.3 pF with the hold from the model's block run in
+       the CI run of ea5da25
    * - Output load
      - a transmission gate onto 1 pF MIM per output
      - the next stage, closed during the hold
@@ -224,9 +224,10 @@ shs opens WAKE_CYCLES later.
 Electrical characteristics
 --------------------------
 
-Unless noted, figures are from the run of ``.ci/run`` on a clean clone of commit 456a7c6. They are
-simulated with the readout core extracted from its layout (capacitance only) and the pixel, column
-load, test levels, clamp, clamp reference and bias switch on the schematic with estimated wire loads,
+Unless noted, figures are from the run of ``.ci/run`` on a clean clone of commit ea5da25, in flush
+mode. They are simulated with the readout core extracted from its layout (capacitance only) and the
+pixel, column load, test levels, clamp, clamp reference, bias switch and reset drain on the
+schematic with estimated wire loads,
 with the sequencer in the loop where the bench has it. ibias_n and ibias_p come from mirror legs of
 1 uA and 4 uA, and each output drives the next stage. The corners
 are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
@@ -243,61 +244,61 @@ and C).
      - Limit
      - Source
    * - Double-sampled output against its settled value, 1 us windows (mV)
-     - 0.164
-     - 0.161
-     - 0.146
+     - 0.313
+     - 0.265
+     - 0.360
      - 1.0
      - transistors, core extracted
    * - Acquisition error of each sample, 1 us window (mV)
-     - 0.198
-     - 0.149
-     - 0.119
+     - 0.180
+     - 0.140
+     - 0.130
      - 1.0
      - transistors, core extracted
    * - Acquisition error of the core alone (mV)
-     - 0.194
-     - 0.073
-     - 0.106
+     - 0.168
+     - 0.072
+     - 0.118
      - 1.0
      - transistors, core extracted
    * - Droop over a 20 us hold (mV)
      -
      -
-     - 0.015
+     - 0.016
      - 1.0
      - transistors, core extracted
    * - Offset sigma of the double-sampled output, 30 samples (mV)
-     - 1.78
+     - 1.43
      -
      -
      - 4.0
      - transistors, core extracted
    * - INL over 250 mV, share of the range (%)
-     - 0.074
-     - 0.185
-     - 0.114
+     - 0.043
+     - 0.144
+     - 0.206
      - 0.5
      - transistors, core extracted
    * - Wake error, first sample 2 us after pd falls (mV)
-     - 0.0010
-     - 0.0004
-     - 0.1619
+     - 0.0011
+     - 0.0005
+     - 0.2658
      - 1.0
      - transistors, core extracted
    * - Wake error, first sample 1 us after pd falls (mV)
-     - 0.0085
-     - 0.0124
-     - 0.1688
+     - 0.0083
+     - 0.0122
+     - 0.2722
      - 1.0 (stretch)
      - transistors, core extracted
    * - Test levels, largest distance from the line through the end levels (mV)
-     - 0.182
-     - 0.211
-     - 0.275
+     - 0.074
+     - 0.176
+     - 0.185
      - 2.0
      - transistors, core extracted
    * - Active power per column (uW)
-     - 46.7
+     - 52.0
      -
      -
      - 100
@@ -305,31 +306,31 @@ and C).
    * - Power-down current per column (nA)
      -
      -
-     - 40.0
+     - 59.1
      - 100
      - transistors, core extracted
    * - Read noise without photodiode reset noise (uV rms)
      - 203
-     - 167
+     - 166
      - 243
      - 300 (stretch)
      - estimate from .noise, core extracted
    * - Model against transistors, mid-scale output (mV)
-     - 0.009
-     - 0.023
-     - 0.061
+     - 0.028
+     - 0.113
+     - 0.071
      - 2.0
      - model against transistors, core extracted
    * - Gain, photodiode to double-sampled output
      - 0.863
      - 0.852
-     - 0.864
+     - 0.862
      -
      - model
    * - Pedestal of the signal hold at mid-scale (mV)
-     - -0.49
-     - -0.46
-     - -0.32
+     - -0.48
+     - -0.45
+     - -0.29
      -
      - model
    * - Hold kT/C at the double-sampled output (uV rms)
@@ -351,31 +352,31 @@ and C).
      -
      - block run, core extracted
    * - Sample switch on-resistance at mid-scale (kOhm)
-     - 2.22
-     - 1.56
-     - 3.07
+     - 2.35
+     - 1.59
+     - 3.36
      -
      - block run, core extracted
    * - Column capacitance of a 480-row array (pF)
-     - 6.01
-     - 6.33
-     - 5.61
+     - 6.00
+     - 6.29
+     - 5.67
      -
      - block run, schematic
    * - INL over 256 levels (%)
-     - 0.053
-     - 0.164
-     - 0.372
+     - 0.039
+     - 0.159
+     - 0.577
      - 0.5
-     - model, ``make model-records`` at bef3afc
+     - model, ``make model-records`` at 15b0000
    * - Sequencer setup slack, worst of slow and fast, 5 % derate (ns)
-     - 9.608
+     - 9.850
      -
      -
      - at least 0
      - routed sky130hd layout
    * - Sequencer hold slack, worst of slow and fast, 5 % derate (ns)
-     - 0.176
+     - 0.119
      -
      -
      - at least 0
@@ -389,9 +390,11 @@ and C).
 
 The model's figures are printed by the ``model`` bench at each corner from block runs of the same
 corner. Its INL over 256 levels agrees with the transistors' nine levels at tt and ss_cold. At ff_hot
-it bows by 0.37 % where the transistors give 0.114 %, over a different part of the transfer (see the
-INL curve below), and the transistor figure is the one judged. The records were made at bef3afc,
-whose circuits and benches are those of 456a7c6.
+it bows by 0.58 % where the transistors give 0.206 %, over a different part of the transfer (see the
+INL curve below), and the transistor figure is the one judged. The model's figure is over the 0.5 %
+of the row, and the difference is open with the exposure control, which lets the inl bench span the
+model's range at 85 C. The records were made at 15b0000, whose circuits and benches are those of
+ea5da25.
 
 The read noise is an estimate from .noise of the tracking state at the next stage's sample, taken for
 two uncorrelated samples, since ngspice has no periodic noise analysis. It is read at the next
@@ -469,50 +472,61 @@ reset after a full-scale frame. Each column then reads a dark pixel.
      - ff_hot
      - Limit
    * - Output of the pixel lit through its line (mV)
-     - 428.9
-     - 240.8
-     - 491.5
+     - 437.2
+     - 240.6
+     - 499.6
      -
    * - Output of the saturated pixel (mV)
-     - 726.4
-     - 458.2
-     - 837.0
+     - 686.1
+     - 445.6
+     - 802.6
      -
    * - Full-scale output (mV)
      - 215.7
-     - 212.9
-     - 215.4
+     - 213.0
+     - 214.7
      -
    * - Smaller of the two outputs over full scale
-     - 1.99
+     - 2.03
      - 1.13
-     - 2.28
+     - 2.33
      - at least 1.0
    * - Dark line after either, against the same line after full scale (mV)
-     - 0.039
-     - 0.013
-     - 0.082
+     - 0.097
+     - 0.024
+     - 0.107
      - 1.0
    * - Clamp current at the lowest normal reset sample (nA)
-     - 2.25
-     - 2.55
-     - 2.00
+     - 1.52
+     - 2.21
+     - 1.11
      -
    * - Clamp current over the load current (%)
+     - 0.030
      - 0.045
-     - 0.052
-     - 0.039
+     - 0.021
      - 0.15
+   * - vclamp against its quiet level at the reset-sample opening, every other column dark (mV)
+     - 0.077
+     - 0.068
+     - 0.077
+     -
+   * - vclamp against its quiet level at the reset-sample opening, wide eclipse (mV)
+     - 0.077
+     - 0.070
+     - 0.085
+     -
 
-These figures are from the run of ``.ci/run`` on a clean clone of commit 456a7c6 (schematic pixel,
-clamp and clamp reference, readout core extracted). The three ratio rows are judged as the project's
-own rows eclipse, after_saturated and clamp_share. The kit photodiode model does not converge in
+These figures are from the run of ``.ci/run`` on a clean clone of commit ea5da25 (schematic pixel,
+clamp and clamp reference, readout core extracted), with an edge's load on vclamp. The three ratio
+rows are judged as the project's own rows eclipse, after_saturated and clamp_share. The kit photodiode model does not converge in
 forward bias, so the bench's light on the two bright pixels fades out over the last 100 mV above
 ground, where silicon would take it in the junction's forward conduction.
 
 The eclipse and power benches were also run once at the seven crossings of ``make crossings``
 (``signoff sim crossings/zebcolumn.toml eclipse power`` at each, circuits of 456a7c6, outside CI), and
-every row was met there.
+every row was met there. These runs came before the flushed reset and the clamp's redesign for an
+array edge, and were not made again with them.
 
 .. list-table::
    :header-rows: 1
@@ -568,7 +582,11 @@ the array's bias generator need not power down. The benches feed each pin from a
 their own, a pfet leg into ibias_n and an nfet leg out of ibias_p, each mirrored from a fixed
 current, and the power figures count the legs but not the reference diodes or the clamp reference,
 which the whole array shares. clamp_reference stays on in power-down and draws its 17 uA once per
-array edge.
+array edge. In power-down reset_drain holds vrd at vdd, and the array's photodiodes draw their dark
+current from it through their off reset devices, about 42 pA each at ff_hot. The power bench starts
+the other 479 photodiodes of the column at that steady level, about 0.09 V, so the power-down current
+of 59.1 nA at ff_hot counts about 20 nA of the array's dark current besides the slice's own
+leakage and the bias legs (CI run of ea5da25).
 
 Flushed reset
 -------------

@@ -284,7 +284,7 @@ Review of the bias pins and clamp
 
 The findings below are closed with the flushed reset. CR-3's other part and CR-4 and CR-5 belong to
 the exposure control, and stand with it in ``signoff/pending``. Figures are from the run of
-``.ci/run`` on a clean clone of commit CIRUN, readout core extracted and the other blocks on the
+``.ci/run`` on a clean clone of commit ea5da25, readout core extracted and the other blocks on the
 schematic, unless a note says otherwise.
 
 .. list-table::
@@ -307,7 +307,7 @@ schematic, unless a note says otherwise.
        script's 22 us check rested on a few picoseconds of buffer skew.
      - wake gives no figure after any new gate on pd
      - The reference sequencer waits 1101 cycles, so its release comes 22.02 us before the sample.
-     - ``wake`` at the three corners (WAKEFIG).
+     - ``wake`` at the three corners (0.0011, 0.0005 and 0.266 mV at tt, ss_cold and ff_hot, at most 1 mV).
    * - CR-2
      - A flush slot of 0.21 us would lower the normal reset level by about 36 mV at ss_cold against
        the clamp's fixed level and take the clamp share to about 0.27 %.
@@ -315,7 +315,7 @@ schematic, unless a note says otherwise.
      - The flush slot is 0.1 us (FLUSH_CYCLES of 5), and the soft part of 0.4 us that follows sets the
        reset level. The flush takes vrd to one lvt threshold below vdd, not to ground, so the soft part
        starts 0.27 to 0.44 V under the soft-reset level.
-     - ``clamp_share`` in flush mode (CLAMPFIG).
+     - ``clamp_share`` in flush mode (0.030, 0.045 and 0.021 % at tt, ss_cold and ff_hot, at most 0.15 %); ``lag`` (0.0036, 0.020 and 0.0057 % in flush mode).
    * - CR-3 (flush)
      - A shutter reset in power-down needs vrd at vdd whenever no flush is asked for.
      - breaks wake or exposure
@@ -330,7 +330,7 @@ schematic, unless a note says otherwise.
      - The array stub carries the other 479 rows' reset devices on vrd, each facing its photodiode,
        whose level comes from the operating point, where the photodiode's leakage balances its off
        reset device, about 0.09 V at ff_hot. The power bench keeps its length.
-     - ``power`` (PDFIG at ff_hot, against 40.0 nA without the array on vrd); CI time in the README.
+     - ``power`` (59.1 nA at ff_hot, against 40.0 nA without the array on vrd); CI time in the README.
    * - CR-7
      - About 108 uV of the 203 uV read-noise estimate at tt entered through the bias pins, and part of
        it comes from the reference that an array shares, which shows as row noise.
@@ -338,7 +338,7 @@ schematic, unless a note says otherwise.
      - The noise bench prints the part through the bias pins (the total against noiseless pin
        currents) and the part from the shared reference diodes (the total against the same run with
        those diodes' noise shorted), each as the root of the difference of squares.
-     - ``noise`` at the three corners (NOISEFIG); stated in the datasheet.
+     - ``noise`` at the three corners (totals of 203, 166 and 243 uV at tt, ss_cold and ff_hot, of which 108, 87 and 129 uV through the bias pins and 67, 56 and 79 uV from the shared reference); stated in the datasheet.
    * - CR-8
      - With 317 more clamps on vclamp, vclamp was still 3.7 to 21 mV high when the reset sample
        opened, and the clamp share rose to 0.38 to 0.55 %.
@@ -348,7 +348,7 @@ schematic, unless a note says otherwise.
        is low. clamp_reference runs four replica units at 4 uA each, the current density of before,
        with a 16 uA sink and 10 pF on vclamp.
      - ``eclipse`` with an edge's load on vclamp, 319 more clamps with their switches from kit
-       devices, dark and eclipsed (ECLIPSEFIG).
+       devices, dark and eclipsed (vclamp within 0.085 mV of its quiet level when the reset sample opens in both cases; eclipse 2.03, 1.13 and 2.33, clamp share 0.030, 0.045 and 0.021 % at tt, ss_cold and ff_hot).
    * - CR-9
      - The settling script looked at the last 0.32 to 0.52 us of a reference's window only, and at
        ff_hot fitted the reference against its photodiode with a free slope, which also absorbed a
@@ -359,5 +359,5 @@ schematic, unless a note says otherwise.
        stages sample in the first two lines only, and the readout bench's reference selects come
        from sources of their own, so a signal reference is judged over 2.30 us.
      - The settling script's tests (a source leaking 1 mV/us with a ramp of its own is refused);
-       ``acquire``, ``readout`` and ``core_acquire`` at ff_hot (SETTLEFIG).
+       ``acquire``, ``readout`` and ``core_acquire`` at ff_hot (0.130, 0.360 and 0.118 mV at ff_hot, no reference refused).
 

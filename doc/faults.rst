@@ -4,7 +4,7 @@ Planted faults
 Each planted fault is a patch in ``tests/faults/`` with a slip that a designer could make. signoff
 applies it to a copy of the project, rebuilds, and runs the row named in the fault's entry, which must
 then fail. The product never carries the slip. Figures are from the fault checks in the run of
-``.ci/run`` on a clean clone of commit 456a7c6.
+``.ci/run`` on a clean clone of commit ea5da25.
 
 .. list-table::
    :header-rows: 1
@@ -17,20 +17,25 @@ then fail. The product never carries the slip. Figures are from the fault checks
    * - narrow_pixel_select
      - zebcolumn
      - The pixel's row select is a minimum 1/0.15 nfet_01v8, whose drop grows with the column level.
-     - inl_fast_hot, 1.425 % at ff_hot (limit 0.5 %)
+     - inl_fast_hot, 2.445 % at ff_hot (limit 0.5 %)
    * - load_mirror_ratio
      - zebcolumn
      - The column load's mirror diode is drawn at the width of its five sinks, so the column sinks 1 uA.
-     - model_agreement, 10.48 to 11.15 mV at the three corners (limit 2 mV)
+     - model_agreement, 9.19 to 10.10 mV at the three corners (limit 2 mV)
    * - clamp_replica_size
      - zebcolumn
-     - The clamp reference's replica is drawn at the clamp's 20/0.5 in place of the reset device's
-       1/0.15, so vclamp sits near the soft-reset level.
-     - clamp_share, 10.22 % at ss_cold and above the limit at tt, 0.133 % at ff_hot (limit 0.15 %)
+     - The clamp reference's four replica units are drawn at the clamp's 20/0.5 in place of the reset
+       device's 1/0.15, so vclamp sits 0.1 V or more nearer the soft-reset level.
+     - clamp_share, 6.863 % at ss_cold and above the limit at tt, 0.071 % at ff_hot (limit 0.15 %)
    * - shs_into_reset
      - zebcolumn
      - An inclusive compare holds shs through the gap and one cycle into the row reset.
-     - sequencer_bench, 3020 failed checks (limit 0)
+     - sequencer_bench, 2828 failed checks (limit 0)
+   * - flush_to_reset_end
+     - zebcolumn
+     - The flush is bounded by the end of the row reset in place of its own slot, so the reset drains
+       stay at the flush level until rst falls and the soft part of the reset never comes.
+     - sequencer_bench, 4116 failed checks (limit 0)
    * - switch_gate_polarity
      - readout_core
      - The sample switch's pfet takes its gate from the clock in place of its inverse.

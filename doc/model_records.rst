@@ -3,7 +3,7 @@ Model records
 
 These records come from the column model, whose parameters are taken from block runs at each corner
 (the pixel, column load and test levels as schematics, the readout core extracted from its layout).
-They were made by ``make model-records`` at commit bef3afc, and this file is written by
+They were made by ``make model-records`` at commit 15b0000, and this file is written by
 zebcolumn/records.py from those runs. Neither record is part of CI.
 
 Linearity
@@ -22,20 +22,20 @@ line through the end points, as a share of the output span, against the specific
      - At swing (mV)
      - Status
    * - tt
-     - 215.79
-     - 0.0529
-     - 152.9
+     - 215.82
+     - 0.0394
+     - 165.7
      - met
    * - ss_cold
-     - 212.91
-     - 0.1641
-     - 135.3
+     - 213.00
+     - 0.1588
+     - 134.3
      - met
    * - ff_hot
-     - 215.42
-     - 0.3724
-     - 86.3
-     - met
+     - 214.45
+     - 0.5774
+     - 85.3
+     - missed
 
 Read-noise budget
 -----------------
@@ -57,11 +57,11 @@ estimate from .noise in the same run, for comparison.
    * - signal hold kT/C
      - 61.6
      - 53.4
-     - 71.5
+     - 71.4
    * - pixel follower and column load, signal sample
-     - 25.3
-     - 22.5
-     - 28.8
+     - 25.4
+     - 22.6
+     - 28.7
    * - signal follower and its source, next-stage sample
      - 75.3
      - 64.9
@@ -69,15 +69,15 @@ estimate from .noise in the same run, for comparison.
    * - signal next-stage kT/C
      - 65.2
      - 56.3
-     - 76.0
+     - 75.9
    * - reset hold kT/C
      - 61.8
      - 53.5
-     - 71.7
+     - 71.6
    * - pixel follower and column load, reset sample
-     - 25.3
-     - 22.5
-     - 28.9
+     - 25.4
+     - 22.6
+     - 28.7
    * - reset follower and its source, next-stage sample
      - 75.3
      - 64.9
@@ -85,12 +85,12 @@ estimate from .noise in the same run, for comparison.
    * - reset next-stage kT/C
      - 65.2
      - 56.3
-     - 76.0
+     - 75.9
    * - model total
-     - 169.6
+     - 169.5
      - 146.6
-     - 197.0
+     - 196.8
    * - noise bench, .noise estimate
-     - 203.1
-     - 167.0
+     - 202.8
+     - 166.2
      - 243.2

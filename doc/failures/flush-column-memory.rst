@@ -24,5 +24,5 @@ vdd against the 0.42/0.5 pull-down (1.01, 0.78 and 1.24 V at tt, ss_cold and ff_
 under the soft-reset level), so the pixel follower stays on through the flush. A 0.42/0.5 sink on
 col carries tens of microamps in the flush, which brings the column to the follower's level from any
 line before, and ae_en rises two cycles after the flush, since the column then sits below the clamp's
-level. Lag runs of the bench at the three corners then gave 0.0036, 0.021 and 0.0096 % at tt,
-ss_cold and ff_hot, with a bright-frame output of 215.5, 212.4 and 212.2 mV.
+level. The lag bench then gave 0.0036, 0.020 and 0.0057 % at tt, ss_cold and ff_hot, with a
+bright-frame output of 215.5, 212.3 and 212.1 mV (CI run of ea5da25).

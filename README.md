@@ -54,61 +54,68 @@ are not run on the core.
 
 ## Results
 
-Figures are from the run of `.ci/run` on a clean clone of commit 456a7c6 (2026-12-26). Rows marked
-core extracted simulate the extracted readout_core with the other blocks on the schematic, and the
-sequencer in d_cosim where the bench has it. Worst is the worst corner of the row's corners.
+Figures are from the run of `.ci/run` on a clean clone of commit ea5da25 (2026-12-26), in flush
+mode. Rows marked core extracted simulate the extracted readout_core with the other blocks on the
+schematic, and the sequencer in d_cosim where the bench has it. Worst is the worst corner of the
+row's corners.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | Worst |
 |---|---|---|---|---|---|---|
-| readout_settling (settle_error_mv) | 1.0 mV | core extracted | 0.164 | 0.161 | 0.146 | 0.164 |
-| acquisition_error (error_mv) | 1.0 mV | core extracted | 0.198 | 0.149 | 0.119 | 0.198 |
-| droop (droop_mv) | 1.0 mV | core extracted |  |  | 0.015 | 0.015 |
-| offset_sigma (offset_mv, 30 samples) | 4.0 mV | core extracted | 1.782 |  |  | 1.782 |
-| inl (inl_pct) | 0.5 % | core extracted | 0.074 | 0.185 | 0.114 | 0.185 |
-| wake_error (error_mv) | 1.0 mV | core extracted | 0.0010 | 0.0004 | 0.162 | 0.162 |
-| test_levels (deviation_mv) | 2.0 mV | core extracted | 0.182 | 0.211 | 0.275 | 0.275 |
-| active_power (active_uw) | 100 uW | core extracted | 46.7 |  |  | 46.7 |
-| powerdown_current (pd_na) | 100 nA | core extracted |  |  | 40.0 | 40.0 |
-| read_noise (read_noise_uv), stretch | 300 uV | core extracted | 203 | 167 | 243 | 243 |
-| wake_error_1us (error_1us_mv), stretch | 1.0 mV | core extracted | 0.0085 | 0.012 | 0.169 | 0.169 |
-| model_agreement (midscale_error_mv) | 2.0 mV | model against core extracted | 0.0091 | 0.023 | 0.061 | 0.061 |
+| readout_settling (settle_error_mv) | 1.0 mV | core extracted | 0.313 | 0.265 | 0.360 | 0.360 |
+| acquisition_error (error_mv) | 1.0 mV | core extracted | 0.180 | 0.140 | 0.130 | 0.180 |
+| droop (droop_mv) | 1.0 mV | core extracted |  |  | 0.016 | 0.016 |
+| offset_sigma (offset_mv, 30 samples) | 4.0 mV | core extracted | 1.429 |  |  | 1.429 |
+| inl (inl_pct) | 0.5 % | core extracted | 0.043 | 0.144 | 0.206 | 0.206 |
+| wake_error (error_mv) | 1.0 mV | core extracted | 0.0011 | 0.0005 | 0.266 | 0.266 |
+| test_levels (deviation_mv) | 2.0 mV | core extracted | 0.074 | 0.176 | 0.185 | 0.185 |
+| active_power (active_uw) | 100 uW | core extracted | 52.0 |  |  | 52.0 |
+| powerdown_current (pd_na) | 100 nA | core extracted |  |  | 59.1 | 59.1 |
+| read_noise (read_noise_uv), stretch | 300 uV | core extracted | 203 | 166 | 243 | 243 |
+| wake_error_1us (error_1us_mv), stretch | 1.0 mV | core extracted | 0.0083 | 0.012 | 0.272 | 0.272 |
+| model_agreement (midscale_error_mv) | 2.0 mV | model against core extracted | 0.028 | 0.113 | 0.071 | 0.113 |
 | sequencer_bench (failures) | 0 | RTL | 0 |  |  | 0 |
 | sequencer_reset (unknown_outputs) | 0 | RTL, 8 parameter sets | 0 |  |  | 0 |
-| sequencer_setup_slack (setup_slack_ns) | at least 0 ns | routed sky130hd, slow and fast | 9.608 |  |  | 9.608 |
-| sequencer_hold_slack (hold_slack_ns) | at least 0 ns | routed sky130hd, slow and fast | 0.176 |  |  | 0.176 |
+| sequencer_setup_slack (setup_slack_ns) | at least 0 ns | routed sky130hd, slow and fast | 9.850 |  |  | 9.850 |
+| sequencer_hold_slack (hold_slack_ns) | at least 0 ns | routed sky130hd, slow and fast | 0.119 |  |  | 0.119 |
 | sequencer_route_violations (violations) | 0 | routed sky130hd | 0 |  |  | 0 |
-| readout_settling_hot_low_supply, ff_hot at 1.62 V | 1.0 mV | core extracted |  |  | 0.150 | 0.150 |
-| inl_hot_low_supply, ff_hot at 1.62 V | 0.5 % | core extracted |  |  | 0.082 | 0.082 |
-| inl_fast_hot | 0.5 % | core extracted |  |  | 0.114 | 0.114 |
-| eclipse (eclipse_ratio) | at least 1.0 | core extracted | 1.988 | 1.131 | 2.282 | 1.131 |
-| after_saturated (after_saturated_mv) | 1.0 mV | core extracted | 0.039 | 0.013 | 0.082 | 0.082 |
-| clamp_share (clamp_pct) | 0.15 % | core extracted | 0.045 | 0.052 | 0.039 | 0.052 |
-| core_acquisition (core_acquire.error_mv) | 1.0 mV | extracted | 0.194 | 0.073 | 0.106 | 0.194 |
+| readout_settling_hot_low_supply, ff_hot at 1.62 V | 1.0 mV | core extracted |  |  | 0.338 | 0.338 |
+| inl_hot_low_supply, ff_hot at 1.62 V | 0.5 % | core extracted |  |  | 0.231 | 0.231 |
+| inl_fast_hot | 0.5 % | core extracted |  |  | 0.206 | 0.206 |
+| eclipse (eclipse_ratio) | at least 1.0 | core extracted | 2.027 | 1.130 | 2.327 | 1.130 |
+| after_saturated (after_saturated_mv) | 1.0 mV | core extracted | 0.097 | 0.024 | 0.107 | 0.107 |
+| clamp_share (clamp_pct) | 0.15 % | core extracted | 0.030 | 0.045 | 0.021 | 0.045 |
+| lag (lag_pct), flush mode | 0.5 % | core extracted | 0.0036 | 0.020 | 0.0057 | 0.020 |
+| core_acquisition (core_acquire.error_mv) | 1.0 mV | extracted | 0.168 | 0.072 | 0.118 | 0.168 |
 
 The last row is the drawn core alone (`signoff/readout_core.toml`), driven from the column's own
-pixel, load and array. The two rows at 1.62 V keep in CI the crossing at which readout and inl once
-gave no figure (see the note on the benches that failed hot at low supply), and inl_fast_hot is the
-ff_hot part of inl alone, at which the planted narrow row select is aimed. eclipse, after_saturated
-and clamp_share are the project's own rows on the anti-eclipse clamp, from the `eclipse` bench. The
-sequencer's slack is the worst of its slow and fast corners with a 5 % derate. Both configurations
-end SIGNOFF PASS, and every planted fault is caught (`doc/faults.rst`).
+pixel, load, reset drain and array. The two rows at 1.62 V keep in CI the crossing at which readout
+and inl once gave no figure (see the note on the benches that failed hot at low supply), and
+inl_fast_hot is the ff_hot part of inl alone, at which the planted narrow row select is aimed.
+eclipse, after_saturated and clamp_share are the project's own rows on the anti-eclipse clamp, from
+the `eclipse` bench, which carries an edge's 319 more clamps on vclamp. lag is the project's own row
+on the flushed reset, from the `lag` bench, which prints soft mode's lag beside it (7.04 %, 4.91 %
+and 9.64 % at tt, ss_cold and ff_hot). The sequencer's slack is the worst of its slow and fast
+corners with a 5 % derate. Both configurations end SIGNOFF PASS, and every planted fault is caught
+(`doc/faults.rst`).
 
-With the 1.4 pF column wire, acquire's worst figure (0.198 mV) and readout's (0.164 mV) stay under
-half their limit, so the column load stays at 5 uA. The read noise rose from 171 to 203 uV at tt
-because the bias pins are now fed from transistor legs, whose noise the ideal bench currents did not
-have (see the datasheet). The items in `signoff/pending` are the rest of the array-ready stage: the
-flushed reset, exposure control, the slice drawn in a 30 um width, and the tiled pair with its LEF.
-The image lag of the pixel, printed by the same run and judged by no row, is 5.47 % at tt, 4.08 % at
-ss_cold and 7.14 % at ff_hot (core extracted). The datasheet is `doc/datasheet.rst`.
+With the flushed reset, readout's figure rose from 0.146 to 0.360 mV at ff_hot and from 0.164 to
+0.313 mV at tt, still under half the limit, while acquire's moved by under 0.02 mV. A run at ff_hot outside CI put the
+photodiodes of the column under test and of its references within 0.15 mV of each other at the
+openings, so the rest lies between the columns' holds, and its cause was not found. The read noise at tt is 203 uV, of
+which 108 uV enters through the bias pins and 67 uV of that comes from the reference that an array
+shares, which appears as row noise (see the datasheet). The items in `signoff/pending` are the rest
+of the array-ready stage: exposure control, the slice drawn in a 30 um width, and the tiled pair
+with its LEF. The datasheet is `doc/datasheet.rst`.
 
 Records outside CI, each with its generator and the commits of its runs. The mismatch records ran
 on the core before its hold shielding (see the note on hold-to-hold coupling) and were not run again
 after it. In nominal runs at ff_hot the shielding took the test levels' deviation from 1.23 to
 0.066 mV and the testmode exit error from 1.76 to 0.25 mV. The crossings, the offset budget and the
-mismatch records were made before the 1.4 pF column wire, the 20/0.5 pixel follower, the clamp and
-the bias legs, and were not run again with them, except the eclipse and power benches at the seven
-crossings (see the datasheet). The model records and the datasheet's curves were made again at
-bef3afc, whose circuits and benches are those of 456a7c6.
+mismatch records were made before the 1.4 pF column wire, the 20/0.5 pixel follower, the clamp, the
+bias legs and the flushed reset, and were not run again with them, except the eclipse and power
+benches at the seven crossings before the flushed reset (see the datasheet). The model records and
+the datasheet's curves were made again at 15b0000, whose circuits and benches are those of ea5da25,
+and the soft-mode record at 4c2de3d, whose circuits are those of ea5da25.
 
 | Record | Document | Made by |
 |---|---|---|
@@ -142,10 +149,12 @@ in `signoff/`, the pytest tests and the open items) is run by
 
     .ci/run
 
-It took 1777 s on 8 cores in the run above, with nothing else running, just under the 30-minute aim,
-and it passes with an empty HOME. The column's configuration sets most of that time (1187 s of benches and
-541 s of planted faults). The core's configuration runs beside it, and the lag corners and the tests
-follow.
+It took 1939 s on 8 cores in the run above, with nothing else running, 139 s over the 30-minute
+aim, and it passes with an empty HOME. The column's configuration sets that time, with 1366 s of
+benches and 561 s of planted faults. The core's configuration runs beside it, and the tests follow.
+The faults' stage is set by narrow_pixel_select, which reruns inl at ff_hot, and the bench stage by
+inl and readout, which each run a second time at 1.62 V for the crossing rows. The soft-mode figures,
+which would have doubled the reset-dependent benches, are a make target outside CI.
 
 The core's GDS is written to `build/layout/readout_core.gds` by `make layout`, and its picture in
 `doc/` by `make layout-png`. No GDS or extraction is committed.
