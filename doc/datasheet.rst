@@ -656,24 +656,23 @@ Curves
 ------
 
 The curves are drawn by ``make datasheet-plots`` (generator ``zebcolumn/datasheet_plots.py``) from
-runs of the readout, inl, wake, testmode and model benches at three corners at commit bef3afc, whose
-circuits and benches are those of 456a7c6, with the readout core extracted and the other blocks on
+runs of the readout, inl, wake, testmode and model benches at three corners at commit 15b0000, whose
+circuits and benches are those of ea5da25, with the readout core extracted and the other blocks on
 the schematic. The model curves come
 from the model bench of the same runs.
 
 Each follower output in its 1 us sample window, on the bright line of the readout bench at tt, against
 the value just before its switch opens. The signal sample, which follows the column down from the
-previous line's dark level, is within 1 mV of its settled value about 0.75 us after the switch closes,
-later than the 0.6 us before the column carried the 1.4 pF of wire of a 15 um pixel.
+previous line's dark level, is within 1 mV of its settled value about 0.72 us after the switch closes.
 
 .. image:: datasheet_settling.png
    :alt: follower outputs settling in their sample windows
 
 INL against the photodiode swing, as a share of the output span, for the nine lines of the inl bench
 (transistors) and the model over 256 levels. At ff_hot the photodiodes' dark current adds to every
-line, so the transistors' swings run from about 30 to 285 mV, while the model's run from 0 to 250 mV
-below the dark level. There the model bows by up to 0.37 % near 85 mV of swing, where the transistor
-points bow by about 0.1 %. That difference is not explained yet and stays open with the exposure
+line, so the transistors' swings run from about 60 to 330 mV, while the model's run from 0 to 250 mV
+below the dark level. There the model bows by up to 0.58 % near 85 mV of swing, where the transistor
+points bow by about 0.2 %. That difference is not explained yet and stays open with the exposure
 control, which lets the inl bench span the same range at 85 C.
 
 .. image:: datasheet_inl.png
