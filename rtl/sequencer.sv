@@ -174,13 +174,14 @@ module sequencer #(
         if (count_next >= COUNT_WIDTH'(RST_ON) && count_next < COUNT_WIDTH'(RST_OFF))
           rst_next = sel_next;
 
-        // The flush takes the reset drains and the column to ground for the first cycles of the reset
-        // only, so the soft part that follows sets the reset level from the same start in every frame.
+        // The flush pulls the reset drains to the flush level and sinks the column for the first cycles
+        // of the reset only, so the soft part that follows starts from the same levels in every frame.
         flush_next = !soft_mode_next && count_next >= COUNT_WIDTH'(RST_ON)
                      && count_next < COUNT_WIDTH'(FLUSH_OFF);
 
-        // The clamp waits a gap past the flush slot, in either mode, since the flush holds the column at
-        // ground. It lets go one cycle after shr opens, never on the edge that takes the reset sample.
+        // The clamp waits a gap past the flush slot, in either mode, since the flush leaves the column
+        // below the clamp's level. It lets go one cycle after shr opens, never on the edge that takes the
+        // reset sample.
         ae_en_next = count_next >= COUNT_WIDTH'(CLAMP_ON) && count_next < COUNT_WIDTH'(CLAMP_OFF);
       end
     end

@@ -7,7 +7,7 @@ xlevels ref_hi ref_lo tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 test_en col vdd vs
 xcore col shs shr vbp pd out_sig out_rst vdd vss readout_core
 xclamp ae_en vclamp col vdd vss eclipse_clamp
 
-* the flush takes the reset drains and the column to ground, so no line leaves a trace in the next reset
+* the flush sets the reset drains and the column to one level, so no line leaves a trace in the next reset
 xdrain flush col vrd vdd vss reset_drain
 
 * pd opens ibias_p from the core's bias diode, which the core's own power-down holds at vdd
