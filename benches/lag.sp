@@ -22,7 +22,7 @@
 * bright frame's reset falls short of the dark pixel's level, and line 5's reset takes back part of the
 * shortfall, which its double-sampled output reads as signal. A soft-reset dark pixel's level also creeps
 * up by a few millivolts a frame, so that lag grows slowly with the number of dark frames ahead of the
-* bright one. In flush mode every reset starts from ground with the column discharged.
+* bright one. In flush mode every reset starts from the flush level, with the column at the follower's level.
 * Every photodiode starts below its reset level, so the reset of line 0 at the run's own corner sets it.
 .param dark_start={vdd-0.6} iphoto=6.7n
 .param tlight={t0+3*tl+tshr_open+0.1u} tdark={t0+4*tl-0.2u}
