@@ -155,7 +155,7 @@ benches and 561 s of planted faults. The core's configuration runs beside it, an
 The faults' stage is set by narrow_pixel_select, which reruns inl at ff_hot, and the bench stage by
 inl and readout, which each run a second time at 1.62 V for the crossing rows. The soft-mode figures,
 which would have doubled the reset-dependent benches, are a make target outside CI. A last run of
-`.ci/run` on a clean clone of b2ec169, whose later commits change comments, the planted flush
+`.ci/run` on a clean clone of b2ec169, which differs from ea5da25 in comments, the planted flush
 fault's context lines and documents, took 1909 s and gave the same values.csv.
 
 The core's GDS is written to `build/layout/readout_core.gds` by `make layout`, and its picture in
