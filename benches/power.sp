@@ -62,11 +62,15 @@ vref_lo ref_lo 0 0.4
 
 * bias legs, on through power-down
 * The legs draw from vdd and count in both figures, as the 1 uA and 4 uA bench currents did. Their
-* reference diodes and the clamp reference, which a whole array shares, draw from vdd_reference and
-* count in neither.
+* reference diodes, which a whole array shares, draw from vdd_reference and count in neither.
 vdd_reference vdd_reference 0 {vdd}
 xbias_legs ibias_n ibias_p vdd vdd_reference 0 bias_legs
-xclamp vclamp vdd_reference 0 array_clamp
+
+* clamp reference of the array edge, on a supply of its own
+* One reference serves the 320 slices of an edge, so pd_edge_na adds a 320th of its supply current,
+* its 1 uA pin current included.
+vdd_clamp vdd_clamp 0 {vdd}
+xclamp vclamp vdd_clamp 0 array_clamp
 
 * column, row 0 dark
 * The other rows' photodiodes start at their power-down level and draw their dark current from vrd.
@@ -80,7 +84,7 @@ xdut col shs shr pd load_pd test_en ae_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) i(vref_hi)
+save v(vdd) i(vdd) i(vref_hi) i(vdd_clamp)
 run
 
 * line 1
@@ -90,5 +94,11 @@ meas tran active_uw avg supply_power from=$&line1_start to=$&line1_end
 * last 3 us of power-down, supply and ref_hi
 let powerdown_current = -1e9*i(vdd)+1e9*abs(i(vref_hi))
 meas tran pd_na avg powerdown_current from=$&powerdown_start to=$&powerdown_end
+
+* with the column's share of the clamp reference
+let clamp_reference_current = -1e9*i(vdd_clamp)/320
+meas tran clamp_reference_na avg clamp_reference_current from=$&powerdown_start to=$&powerdown_end
+let pd_edge_na = pd_na + clamp_reference_na
+print pd_edge_na
 .endc
 .end
