@@ -13,7 +13,7 @@ xcolumn col shs shr vss vss vss ae_en vss vss vss vss vss vss vss vss
 .include $ROOT/benches/include/acquire_lines.sp
 
 * clamp level of the array
-xclamp vclamp vdd 0 array_clamp
+xclamp vclamp 0 vdd 0 array_clamp
 
 .control
 set num_threads=1

@@ -54,7 +54,7 @@ xbias_legs ibias_n ibias_p vdd vdd 0 bias_legs
 xdut col shs shr low low low ae_en low low low low low low low low
 + ibias_n ibias_p ref_hi ref_lo vclamp out_sig out_rst next next_b flush vrd vdd 0 column_bench
 * clamp level of the array
-xclamp vclamp vdd 0 array_clamp
+xclamp vclamp 0 vdd 0 array_clamp
 
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5

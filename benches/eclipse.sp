@@ -63,8 +63,12 @@ xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 
-* clamp level of the array
-xclamp vclamp vdd 0 array_clamp
+* clamp level of the array, out of power-down 1 us before line 0's signal sample opens
+* That is the stretch row's 1 us wake, and the default 2 us wake gives the reference a microsecond
+* more. The bench starts from the operating point of a long power-down.
+vpd_clamp pd_clamp_in 0 pwl(0 {vdd} {t0+tshs_open-1u} {vdd} {t0+tshs_open-1u+tr} 0)
+xbpd_clamp pd_clamp_in 0 0 vdd_dig vdd_dig pd_clamp sky130_fd_sc_hd__buf_2
+xclamp vclamp pd_clamp vdd 0 array_clamp
 
 * one column with its three pixels; the drain of row 1 is brought out for its current
 .subckt eclipse_column out_sig out_rst diode1 drain1 col sel0 sel1 sel2 rst0 rst1 rst2 shs shr ae_en flush vclamp
@@ -216,13 +220,20 @@ meas tran reset_column_v find v(col_full_scale) at=$&reset_open
 meas tran signal_column_eclipsed_v find v(col_eclipsed) at=$&signal_open
 
 * vclamp at the reset-sample openings of line 3 (every other column dark) and line 4 (wide eclipse),
-* against its level before the first line
+* against its level at the end of line 2's hold
 let alternate_open = t0 + 3*tl + tshr_open
-meas tran vclamp_quiet_v find v(vclamp) at=$&t0
+let quiet = t0 + 3*tl
+meas tran vclamp_quiet_v find v(vclamp) at=$&quiet
 meas tran vclamp_alternate_v find v(vclamp) at=$&alternate_open
 meas tran vclamp_wide_v find v(vclamp) at=$&reset_open
 let vclamp_error_alternate_mv = 1e3*(vclamp_alternate_v - vclamp_quiet_v)
 let vclamp_error_wide_mv = 1e3*(vclamp_wide_v - vclamp_quiet_v)
 print vclamp_error_alternate_mv vclamp_error_wide_mv
+
+* vclamp at the first reset-sample opening after the wake, against line 3, which has the same image
+let wake_open = t0 + tshr_open
+meas tran vclamp_wake_v find v(vclamp) at=$&wake_open
+let vclamp_wake_mv = 1e3*abs(vclamp_wake_v - vclamp_alternate_v)
+print vclamp_wake_mv
 .endc
 .end

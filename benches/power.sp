@@ -70,7 +70,7 @@ xbias_legs ibias_n ibias_p vdd vdd_reference 0 bias_legs
 * One reference serves the 320 slices of an edge, so pd_edge_na adds a 320th of its supply current,
 * its 1 uA pin current included.
 vdd_clamp vdd_clamp 0 {vdd}
-xclamp vclamp vdd_clamp 0 array_clamp
+xclamp vclamp pd vdd_clamp 0 array_clamp
 
 * column, row 0 dark
 * The other rows' photodiodes start at their power-down level and draw their dark current from vrd.
@@ -90,6 +90,8 @@ run
 * line 1
 let supply_power = -1e6*v(vdd)*i(vdd)
 meas tran active_uw avg supply_power from=$&line1_start to=$&line1_end
+let clamp_reference_power = -1e6*v(vdd)*i(vdd_clamp)/320
+meas tran clamp_reference_uw avg clamp_reference_power from=$&line1_start to=$&line1_end
 
 * last 3 us of power-down, supply and ref_hi
 let powerdown_current = -1e9*i(vdd)+1e9*abs(i(vref_hi))

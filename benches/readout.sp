@@ -73,7 +73,7 @@ xbrnext_b rnext 0 0 vdd_dig vdd_dig rnext_b sky130_fd_sc_hd__inv_2
 
 * test references, unused in normal lines
 * clamp level of the array
-xclamp vclamp vdd 0 array_clamp
+xclamp vclamp 0 vdd 0 array_clamp
 
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5

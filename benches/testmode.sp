@@ -77,7 +77,7 @@ xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 xreferences ref_hi ref_lo vdd vdd_dig 0 test_references
 
 * clamp level of the array
-xclamp vclamp vdd 0 array_clamp
+xclamp vclamp 0 vdd 0 array_clamp
 
 * dut column, row 0 dark and read only after test mode
 xpix0 diode0 rst0 sel0 col vrd vdd 0 pixel3t

@@ -75,10 +75,10 @@ xorrst_reference line_rst_reference first_reset 0 0 vdd_dig vdd_dig rst_referenc
 xbnext low 0 0 vdd_dig vdd_dig next sky130_fd_sc_hd__buf_2
 xbnext_b next 0 0 vdd_dig vdd_dig next_b sky130_fd_sc_hd__inv_2
 
-* test references, unused in normal lines
-* clamp level of the array
-xclamp vclamp vdd 0 array_clamp
+* clamp level of the array, powered down with the 2 us column
+xclamp vclamp pd_2us vdd 0 array_clamp
 
+* test references, unused in normal lines
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {replica, four units of the pixel reset device, lvt 1/0.15, gate and drain at vdd} 580 -190 0 0 0.25 0.25 {}
+T {replica, four units of the pixel reset device, lvt 1/0.15, drain at vdd, gate at vdd while on} 580 -190 0 0 0.25 0.25 {}
 T {at 4 uA a unit it sits about 6.5 n vt below its level at the} 580 -165 0 0 0.25 0.25 {}
 T {few nA that end a soft reset, a drop that grows with temperature} 580 -140 0 0 0.25 0.25 {}
 T {four units, 16 uA at the same density, hold vclamp at that level} 580 -115 0 0 0.25 0.25 {}
@@ -14,6 +14,31 @@ T {saturated down to a 0.5 V vclamp, clears the charge that an edge of} 0 155 0 
 T {eclipsed clamps lets go as ae_en falls well within the line} 0 180 0 0 0.25 0.25 {}
 T {mim 22.2 x 22.2, ten units, about 10 pF, holds vclamp} 840 -60 0 0 0.25 0.25 {}
 T {against the column swings of the edge's clamps} 840 -35 0 0 0.25 0.25 {}
+T {pd turns the replicas off at their gates, and the sink, still biased,} -300 -420 0 0 0.25 0.25 {}
+T {then holds vclamp at vss with no current} -300 -395 0 0 0.25 0.25 {}
+T {at release the replicas pull vclamp up with Vgs near vdd} -300 -370 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=invp
+W=1
+L=0.15
+nf=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=invn
+W=0.42
+L=0.15
+nf=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -330 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 20 -300 0 1 {name=l88 lab=vdd}
+C {lab_pin.sym} 20 -270 0 1 {name=l89 lab=replica_gate}
+C {lab_pin.sym} -20 -300 0 0 {name=l90 lab=pd}
+C {lab_pin.sym} 20 -230 0 1 {name=l91 lab=replica_gate}
+C {lab_pin.sym} 20 -200 0 1 {name=l92 lab=vss}
+C {lab_pin.sym} 20 -170 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} -20 -200 0 0 {name=l94 lab=pd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -120 0 0 {name=replica1
 W=1
 L=0.15
@@ -163,19 +188,19 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -40 0 0 {name=hold model=cap_mim_m3_1 W=22.2 L=22.2 MF=10 spiceprefix=X}
 C {lab_pin.sym} 220 -150 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} 180 -120 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 180 -120 0 0 {name=l2 lab=replica_gate}
 C {lab_pin.sym} 220 -120 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 220 -90 0 1 {name=l4 lab=vclamp}
 C {lab_pin.sym} 320 -150 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 280 -120 0 0 {name=l6 lab=vdd}
+C {lab_pin.sym} 280 -120 0 0 {name=l6 lab=replica_gate}
 C {lab_pin.sym} 320 -120 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 320 -90 0 1 {name=l8 lab=vclamp}
 C {lab_pin.sym} 420 -150 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 380 -120 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 380 -120 0 0 {name=l10 lab=replica_gate}
 C {lab_pin.sym} 420 -120 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 -90 0 1 {name=l12 lab=vclamp}
 C {lab_pin.sym} 520 -150 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 480 -120 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 480 -120 0 0 {name=l14 lab=replica_gate}
 C {lab_pin.sym} 520 -120 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 520 -90 0 1 {name=l16 lab=vclamp}
 C {lab_pin.sym} -120 30 0 0 {name=l17 lab=ibias}
@@ -252,3 +277,4 @@ C {ipin.sym} -300 -200 0 0 {name=p1 lab=ibias}
 C {opin.sym} -300 -160 0 0 {name=p2 lab=vclamp}
 C {iopin.sym} -300 -280 2 0 {name=p3 lab=vdd}
 C {iopin.sym} -300 -240 2 0 {name=p4 lab=vss}
+C {ipin.sym} -300 -120 0 0 {name=p5 lab=pd}

@@ -16,6 +16,9 @@ L 4 0 60 0 80 {}
 L 4 -80 -20 -60 -20 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=ibias dir=in}
 T {ibias} -55 -27.5 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=pd dir=in}
+T {pd} -55 12.5 0 0 0.2 0.2 {}
 L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=vclamp dir=out}
 T {vclamp} 55 -7.5 0 1 0.2 0.2 {}

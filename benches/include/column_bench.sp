@@ -37,10 +37,10 @@ xnext_signal out_sig next next_b vdd vss next_stage
 xnext_reset out_rst next next_b vdd vss next_stage
 .ends
 
-* clamp level of the array, from its own bench reference
-.subckt array_clamp vclamp vdd vss
+* clamp level of the array, from its own bench reference, which stays on through power-down
+.subckt array_clamp vclamp pd vdd vss
 ireference vdd ibias 1u
-xreference ibias vclamp vdd vss clamp_reference
+xreference ibias pd vclamp vdd vss clamp_reference
 .ends
 
 * bias legs of one column, mirrored from fixed references that stay on through power-down

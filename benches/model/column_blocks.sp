@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd}
 vlow low 0 0
 * clamp level of the array
-xclamp vclamp vdd 0 array_clamp
+xclamp vclamp 0 vdd 0 array_clamp
 
 vref_hi ref_hi 0 0.7
 vref_lo ref_lo 0 0.5
