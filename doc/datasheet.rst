@@ -65,7 +65,8 @@ Pins
        high.
    * - vclamp
      - bias
-     - Clamp level from clamp_reference, one line shared by every slice of the array.
+     - Clamp level from clamp_reference, one line shared by every slice of an array edge. At vss
+       in power-down.
    * - ref_hi, ref_lo
      - analog
      - Ends of the test-level string.
@@ -111,7 +112,12 @@ Pins
      - Function
    * - ibias
      - bias
-     - Reference, 1 uA into the pin. Sixteen times this flows through the four replica units.
+     - Reference, 1 uA into the pin, in power-down too. Sixteen times this flows through the four
+       replica units while pd is low.
+   * - pd
+     - input
+     - Power-down, from the array's pd. High turns the replicas off, and the sink then holds vclamp
+       at vss.
    * - vclamp
      - output
      - Clamp level for the vclamp pins of an edge's 320 slices, held by 10 pF of MIM.
@@ -193,7 +199,8 @@ Operating conditions
      - from an external reference, which may stay on in power-down
    * - clamp_reference ibias
      - 1 uA
-     - one reference per array edge, 17 uA drawn from vdd in all
+     - one reference per array edge, 17 uA drawn from vdd in all while pd is low, the pin current
+       and leakage alone in power-down
    * - Clock
      - 50 MHz
      - 20 ns cycle
@@ -225,7 +232,8 @@ Electrical characteristics
 --------------------------
 
 Unless noted, figures are from the run of ``.ci/run`` on a clean clone of commit ea5da25, in flush
-mode. They are simulated with the readout core extracted from its layout (capacitance only) and the
+mode. The wake and power-down figures are from ``signoff sim`` runs at fe98a9c, where the clamp
+reference powers down with the array. They are simulated with the readout core extracted from its layout (capacitance only) and the
 pixel, column load, test levels, clamp, clamp reference, bias switch and reset drain on the
 schematic with estimated wire loads,
 with the sequencer in the loop where the bench has it. ibias_n and ibias_p come from mirror legs of
@@ -280,15 +288,15 @@ and C).
      - 0.5
      - transistors, core extracted
    * - Wake error, first sample 2 us after pd falls (mV)
-     - 0.0011
-     - 0.0005
-     - 0.2658
+     - 0.0010
+     - 0.0004
+     - 0.2659
      - 1.0
      - transistors, core extracted
    * - Wake error, first sample 1 us after pd falls (mV)
      - 0.0083
      - 0.0122
-     - 0.2722
+     - 0.2723
      - 1.0 (stretch)
      - transistors, core extracted
    * - Test levels, largest distance from the line through the end levels (mV)
@@ -306,7 +314,13 @@ and C).
    * - Power-down current per column (nA)
      -
      -
-     - 59.1
+     - 59.0
+     - 100
+     - transistors, core extracted
+   * - Power-down current per column with a 320th of the clamp reference (nA)
+     -
+     -
+     - 62.3
      - 100
      - transistors, core extracted
    * - Read noise without photodiode reset noise (uV rms)
@@ -457,6 +471,14 @@ carries the edge besides the three columns under test: 159 clamps whose columns 
 every line and 160 whose columns are dark but for the measured line, each group made of kit devices
 with its pixels, load, reset drain and column capacitance.
 
+clamp_reference powers down with the array. While pd is high an inverter holds the replicas' gates
+at vss, and the sink, whose mirror stays biased from the 1 uA pin, holds vclamp at vss, so the
+reference draws its pin current and leakage alone. When pd falls the replicas pull vclamp up with
+their gates at vdd, and the sink settles it at its level well before the first reset sample. The
+eclipse bench starts the reference from the operating point of a long power-down and releases it
+1 us before the signal sample of its first line opens, as the 1 us wake does. That line has the same
+image as the fourth, so vclamp at the two reset-sample openings is compared.
+
 The ``eclipse`` bench reads three columns side by side. In one, a pixel is lit at 100 nA through its
 whole line. In another, a pixel is driven far past the range in its frame and kept dark in its line.
 The third reads a full-scale pixel, whose output scaled to a 250 mV photodiode swing is the
@@ -506,27 +528,34 @@ reset after a full-scale frame. Each column then reads a dark pixel.
      - 0.045
      - 0.021
      - 0.15
-   * - vclamp against its quiet level at the reset-sample opening, every other column dark (mV)
-     - 0.077
-     - 0.068
-     - 0.077
+   * - vclamp at the reset-sample opening against the end of the line before, every other column
+       dark (mV)
+     - -0.080
+     - -0.054
+     - -0.071
      -
-   * - vclamp against its quiet level at the reset-sample opening, wide eclipse (mV)
-     - 0.077
-     - 0.070
-     - 0.085
+   * - vclamp at the reset-sample opening against the end of the line before, wide eclipse (mV)
+     - -0.080
+     - -0.052
+     - -0.063
      -
+   * - vclamp at the first reset-sample opening after a wake, against the same opening three lines
+       later (mV)
+     - 0.073
+     - 0.067
+     - 0.073
+     - 2.0
 
-These figures are from the run of ``.ci/run`` on a clean clone of commit ea5da25 (schematic pixel,
-clamp and clamp reference, readout core extracted), with an edge's load on vclamp. The three ratio
-rows are judged as the project's own rows eclipse, after_saturated and clamp_share. The kit photodiode model does not converge in
+These figures are from ``signoff sim`` runs of the eclipse bench at fe98a9c (schematic pixel, clamp
+and clamp reference, readout core extracted), with an edge's load on vclamp. The rows with a limit
+are judged as the project's own rows eclipse, after_saturated, clamp_share and clamp_wake. The kit photodiode model does not converge in
 forward bias, so the bench's light on the two bright pixels fades out over the last 100 mV above
 ground, where silicon would take it in the junction's forward conduction.
 
 The eclipse and power benches were also run once at the seven crossings of ``make crossings``
 (``signoff sim crossings/zebcolumn.toml eclipse power`` at each, circuits of 456a7c6, outside CI), and
-every row was met there. These runs came before the flushed reset and the clamp's redesign for an
-array edge, and were not made again with them.
+every row was met there. These runs came before the flushed reset, the clamp's redesign for an
+array edge and the clamp reference's power-down, and were not made again with them.
 
 .. list-table::
    :header-rows: 1
@@ -580,13 +609,19 @@ while it holds the mirror gate at vss, and pd opens ibias_p through a second one
 holds vbp at vdd. A reference leg that stays on then sees an open pin and carries only leakage, so
 the array's bias generator need not power down. The benches feed each pin from a mirror leg of
 their own, a pfet leg into ibias_n and an nfet leg out of ibias_p, each mirrored from a fixed
-current, and the power figures count the legs but not the reference diodes or the clamp reference,
-which the whole array shares. clamp_reference stays on in power-down and draws its 17 uA once per
-array edge. In power-down reset_drain holds vrd at vdd, and the array's photodiodes draw their dark
+current, and the power figures count the legs but not the reference diodes, which the whole array
+shares. In power-down reset_drain holds vrd at vdd, and the array's photodiodes draw their dark
 current from it through their off reset devices, about 42 pA each at ff_hot. The power bench starts
 the other 479 photodiodes of the column at that steady level, about 0.09 V, so the power-down current
-of 59.1 nA at ff_hot counts about 20 nA of the array's dark current besides the slice's own
-leakage and the bias legs (CI run of ea5da25).
+of 59.0 nA at ff_hot counts about 20 nA of the array's dark current besides the slice's own
+leakage and the bias legs.
+
+clamp_reference, one per array edge, draws 17 uA while pd is low and powers down with the array,
+after which it draws its 1 uA pin current and leakage alone. The power bench feeds it from a supply
+of its own and counts a 320th of that supply current, pin current included, in each column's
+figures. A column then draws 62.3 nA in power-down at ff_hot, 3.3 nA of it for the clamp reference,
+and the clamp reference adds 0.098 uW to the active power at tt. These figures are from
+``signoff sim`` runs of the power bench at fe98a9c.
 
 Flushed reset
 -------------

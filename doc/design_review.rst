@@ -361,3 +361,20 @@ schematic, unless a note says otherwise.
      - The settling script's tests (a source leaking 1 mV/us with a ramp of its own is refused);
        ``acquire``, ``readout`` and ``core_acquire`` at ff_hot (0.130, 0.360 and 0.118 mV at ff_hot, no reference refused).
 
+Findings on the landed column
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LC-1
+     - clamp_reference drew 17 uA through power-down, 55 nA a column, 114 nA in all at ff_hot.
+     - breaks power-down current
+     - pd turns its replicas off, and its biased sink holds vclamp at vss.
+     - ``power`` (powerdown_current_edge), ``eclipse`` (clamp_wake).

@@ -19,7 +19,7 @@ makes every phase from a 50 MHz clock.
                                      sample_hold (shr) -> pmos_follower -> out_rst
                                      bias and power-down (pd)
                                +-- bias_switch   (ibias_p, opened by pd)
- clamp_reference (one per array edge) -> vclamp
+ clamp_reference (one per array edge, pd) -> vclamp
  sequencer (rtl/sequencer.sv) -> pd, load_pd, sel, rst, flush, shs, shr, ae_en, test_en, tap
                                  through sky130_fd_sc_hd buffers
 ```
@@ -38,7 +38,9 @@ pixel's reset device run at a current density about a thousand times that of a s
 The clamp's level then tracks the soft-reset level over process and supply, about 6.5 n vt below
 it, a drop that grows with temperature as the clamp's subthreshold share of the load current asks.
 In power-down both bias pins are opened by series switches while the mirror gate and the follower
-bias are held at their off rails, so the array's bias references may stay on.
+bias are held at their off rails, so the array's bias references may stay on. clamp_reference powers
+down with the array's pd, which turns its replicas off while its sink holds vclamp at vss, so it
+draws only its 1 uA pin current and leakage.
 
 readout_core is drawn by one script (`layout/readout_core.tcl`) and the column's benches simulate its
 extracted netlist, with capacitance only. The pixel, the column load, the test-level generator, the
@@ -55,7 +57,8 @@ are not run on the core.
 ## Results
 
 Figures are from the run of `.ci/run` on a clean clone of commit ea5da25 (2026-12-26), in flush
-mode. Rows marked core extracted simulate the extracted readout_core with the other blocks on the
+mode, except those of the wake, power and eclipse benches, which are from `signoff sim` runs at
+fe98a9c, where the clamp reference powers down. Rows marked core extracted simulate the extracted readout_core with the other blocks on the
 schematic, and the sequencer in d_cosim where the bench has it. Worst is the worst corner of the
 row's corners.
 
@@ -66,10 +69,11 @@ row's corners.
 | droop (droop_mv) | 1.0 mV | core extracted |  |  | 0.016 | 0.016 |
 | offset_sigma (offset_mv, 30 samples) | 4.0 mV | core extracted | 1.429 |  |  | 1.429 |
 | inl (inl_pct) | 0.5 % | core extracted | 0.043 | 0.144 | 0.206 | 0.206 |
-| wake_error (error_mv) | 1.0 mV | core extracted | 0.0011 | 0.0005 | 0.266 | 0.266 |
+| wake_error (error_mv) | 1.0 mV | core extracted | 0.0010 | 0.0004 | 0.266 | 0.266 |
 | test_levels (deviation_mv) | 2.0 mV | core extracted | 0.074 | 0.176 | 0.185 | 0.185 |
 | active_power (active_uw) | 100 uW | core extracted | 52.0 |  |  | 52.0 |
-| powerdown_current (pd_na) | 100 nA | core extracted |  |  | 59.1 | 59.1 |
+| powerdown_current (pd_na) | 100 nA | core extracted |  |  | 59.0 | 59.0 |
+| powerdown_current_edge (pd_edge_na) | 100 nA | core extracted |  |  | 62.3 | 62.3 |
 | read_noise (read_noise_uv), stretch | 300 uV | core extracted | 203 | 166 | 243 | 243 |
 | wake_error_1us (error_1us_mv), stretch | 1.0 mV | core extracted | 0.0083 | 0.012 | 0.272 | 0.272 |
 | model_agreement (midscale_error_mv) | 2.0 mV | model against core extracted | 0.028 | 0.113 | 0.071 | 0.113 |
@@ -84,6 +88,7 @@ row's corners.
 | eclipse (eclipse_ratio) | at least 1.0 | core extracted | 2.027 | 1.130 | 2.327 | 1.130 |
 | after_saturated (after_saturated_mv) | 1.0 mV | core extracted | 0.097 | 0.024 | 0.107 | 0.107 |
 | clamp_share (clamp_pct) | 0.15 % | core extracted | 0.030 | 0.045 | 0.021 | 0.045 |
+| clamp_wake (vclamp_wake_mv) | 2.0 mV | core extracted | 0.073 | 0.067 | 0.073 | 0.073 |
 | lag (lag_pct), flush mode | 0.5 % | core extracted | 0.0036 | 0.020 | 0.0057 | 0.020 |
 | core_acquisition (core_acquire.error_mv) | 1.0 mV | extracted | 0.168 | 0.072 | 0.118 | 0.168 |
 
@@ -91,10 +96,12 @@ The last row is the drawn core alone (`signoff/readout_core.toml`), driven from 
 pixel, load, reset drain and array. The two rows at 1.62 V keep in CI the crossing at which readout
 and inl once gave no figure (see the note on the benches that failed hot at low supply), and
 inl_fast_hot is the ff_hot part of inl alone, at which the planted narrow row select is aimed.
-eclipse, after_saturated and clamp_share are the project's own rows on the anti-eclipse clamp, from
-the `eclipse` bench, which carries an edge's 319 more clamps on vclamp. lag is the project's own row
-on the flushed reset, from the `lag` bench, which prints soft mode's lag beside it (7.04 %, 4.91 %
-and 9.64 % at tt, ss_cold and ff_hot). The sequencer's slack is the worst of its slow and fast
+eclipse, after_saturated, clamp_share and clamp_wake are the project's own rows on the anti-eclipse
+clamp, from the `eclipse` bench, which carries an edge's 319 more clamps on vclamp and wakes the clamp
+reference before its first line. powerdown_current_edge is the project's own row on the power-down
+current of a column with a 320th of the clamp reference, which serves the 320 slices of an edge.
+lag is the project's own row on the flushed reset, from the `lag` bench, which prints soft mode's
+lag beside it (7.04 %, 4.91 % and 9.64 % at tt, ss_cold and ff_hot). The sequencer's slack is the worst of its slow and fast
 corners with a 5 % derate. Both configurations end SIGNOFF PASS, and every planted fault is caught
 (`doc/faults.rst`).
 
