@@ -193,10 +193,12 @@ Operating conditions
      -
    * - ibias_n
      - 1 uA
-     - from an external reference, which may stay on in power-down
+     - from an external reference, which may stay on in power-down; for an array edge see
+       Power-down with references that stay on
    * - ibias_p
      - 4 uA
-     - from an external reference, which may stay on in power-down
+     - from an external reference, which may stay on in power-down; for an array edge see
+       Power-down with references that stay on
    * - clamp_reference ibias
      - 1 uA
      - one reference per array edge, 17 uA drawn from vdd in all while pd is low, the pin current
@@ -404,11 +406,11 @@ and C).
 
 The model's figures are printed by the ``model`` bench at each corner from block runs of the same
 corner. Its INL over 256 levels agrees with the transistors' nine levels at tt and ss_cold. At ff_hot
-it bows by 0.58 % where the transistors give 0.206 %, over a different part of the transfer (see the
-INL curve below), and the transistor figure is the one judged. The model's figure is over the 0.5 %
-of the row, and the difference is open with the exposure control, which lets the inl bench span the
-model's range at 85 C. The records were made at 15b0000, whose circuits and benches are those of
-ea5da25.
+the model bows by 0.58 % over 0 to 250 mV below the dark level. The inl bench's lines start about
+60 mV from the dark level there and miss the bow. Over the part of the range nearest the dark level
+the read-out fails the 0.5 % limit at ff and 85 C, because the row select, with its gate at vdd, has
+the least overdrive where the flushed reset level puts the column. The records were made at
+15b0000, whose circuits and benches are those of ea5da25.
 
 The read noise is an estimate from .noise of the tracking state at the next stage's sample, taken for
 two uncorrelated samples, since ngspice has no periodic noise analysis. It is read at the next
@@ -607,7 +609,12 @@ Power-down with references that stay on
 In power-down the slice opens both bias pins. load_pd opens ibias_n through a transmission gate
 while it holds the mirror gate at vss, and pd opens ibias_p through a second one while the core
 holds vbp at vdd. A reference leg that stays on then sees an open pin and carries only leakage, so
-the array's bias generator need not power down. The benches feed each pin from a mirror leg of
+the array's bias generator need not power down. The power-down and wake figures are for one
+column's legs. When power-down is released, every leg of an array edge leaves its rail at once and
+pulls the shared reference's gates. For an array the wake row therefore holds only with short legs
+on a stiff reference, such as unit legs of W=8 L=2 (one for ibias_n, four for ibias_p) on ten like
+diodes at 1 uA each per polarity. A single diode per polarity fails the wake row, and so do the
+benches' 4/8 and 8/16 legs, even on ten diodes. The benches feed each pin from a mirror leg of
 their own, a pfet leg into ibias_n and an nfet leg out of ibias_p, each mirrored from a fixed
 current, and the power figures count the legs but not the reference diodes, which the whole array
 shares. In power-down reset_drain holds vrd at vdd, and the array's photodiodes draw their dark
@@ -707,8 +714,8 @@ INL against the photodiode swing, as a share of the output span, for the nine li
 (transistors) and the model over 256 levels. At ff_hot the photodiodes' dark current adds to every
 line, so the transistors' swings run from about 60 to 330 mV, while the model's run from 0 to 250 mV
 below the dark level. There the model bows by up to 0.58 % near 85 mV of swing, where the transistor
-points bow by about 0.2 %. That difference is not explained yet and stays open with the exposure
-control, which lets the inl bench span the same range at 85 C.
+points bow by about 0.2 %. The difference is that part of the range, where the read-out fails the
+limit at ff and 85 C.
 
 .. image:: datasheet_inl.png
    :alt: INL against photodiode swing

@@ -96,6 +96,8 @@ The last row is the drawn core alone (`signoff/readout_core.toml`), driven from 
 pixel, load, reset drain and array. The two rows at 1.62 V keep in CI the crossing at which readout
 and inl once gave no figure (see the note on the benches that failed hot at low supply), and
 inl_fast_hot is the ff_hot part of inl alone, at which the planted narrow row select is aimed.
+At 85 C the inl lines start about 60 mV from the dark level. Over the part of the range nearest it
+the read-out fails the INL limit at ff and 85 C (see signoff/pending).
 eclipse, after_saturated, clamp_share and clamp_wake are the project's own rows on the anti-eclipse
 clamp, from the `eclipse` bench, which carries an edge's 319 more clamps on vclamp and wakes the clamp
 reference before its first line. powerdown_current_edge is the project's own row on the power-down
