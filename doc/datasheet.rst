@@ -479,7 +479,8 @@ reference draws its pin current and leakage alone. When pd falls the replicas pu
 their gates at vdd, and the sink settles it at its level well before the first reset sample. The
 eclipse bench starts the reference from the operating point of a long power-down and releases it
 1 us before the signal sample of its first line opens, as the 1 us wake does. That line has the same
-image as the fourth, so vclamp at the two reset-sample openings is compared.
+image as the fourth, so vclamp at the two reset-sample openings is compared. The power and wake
+benches power the reference down with their column, and the other benches keep it on.
 
 The ``eclipse`` bench reads three columns side by side. In one, a pixel is lit at 100 nA through its
 whole line. In another, a pixel is driven far past the range in its frame and kept dark in its line.
