@@ -56,9 +56,8 @@ are not run on the core.
 
 ## Results
 
-Figures are from the run of `.ci/run` on a clean clone of commit ea5da25 (2026-12-26), in flush
-mode, except those of the wake, power and eclipse benches, which are from `signoff sim` runs at
-fe98a9c, where the clamp reference powers down. Rows marked core extracted simulate the extracted readout_core with the other blocks on the
+Figures are from the run of `.ci/run` on a clean clone of commit a4d3897 (2026-12-26), in flush
+mode. Rows marked core extracted simulate the extracted readout_core with the other blocks on the
 schematic, and the sequencer in d_cosim where the bench has it. Worst is the worst corner of the
 row's corners.
 
@@ -67,7 +66,7 @@ row's corners.
 | readout_settling (settle_error_mv) | 1.0 mV | core extracted | 0.313 | 0.265 | 0.360 | 0.360 |
 | acquisition_error (error_mv) | 1.0 mV | core extracted | 0.180 | 0.140 | 0.130 | 0.180 |
 | droop (droop_mv) | 1.0 mV | core extracted |  |  | 0.016 | 0.016 |
-| offset_sigma (offset_mv, 30 samples) | 4.0 mV | core extracted | 1.429 |  |  | 1.429 |
+| offset_sigma (offset_mv, 30 samples) | 4.0 mV | core extracted | 1.428 |  |  | 1.428 |
 | inl (inl_pct) | 0.5 % | core extracted | 0.043 | 0.144 | 0.206 | 0.206 |
 | wake_error (error_mv) | 1.0 mV | core extracted | 0.0010 | 0.0004 | 0.266 | 0.266 |
 | test_levels (deviation_mv) | 2.0 mV | core extracted | 0.074 | 0.176 | 0.185 | 0.185 |
@@ -103,8 +102,8 @@ clamp, from the `eclipse` bench, which carries an edge's 319 more clamps on vcla
 reference before its first line. powerdown_current_edge is the project's own row on the power-down
 current of a column with a 320th of the clamp reference, which serves the 320 slices of an edge.
 lag is the project's own row on the flushed reset, from the `lag` bench, which prints soft mode's
-lag beside it (7.04 %, 4.91 % and 9.64 % at tt, ss_cold and ff_hot). The sequencer's slack is the worst of its slow and fast
-corners with a 5 % derate. Both configurations end SIGNOFF PASS, and every planted fault is caught
+lag beside it (7.04 %, 4.91 % and 9.64 % at tt, ss_cold and ff_hot). The sequencer's slack is the
+worst of its slow and fast corners with a 5 % derate. Both configurations end SIGNOFF PASS, and every planted fault is caught
 (`doc/faults.rst`).
 
 With the flushed reset, readout's figure rose from 0.146 to 0.360 mV at ff_hot and from 0.164 to
@@ -124,7 +123,8 @@ mismatch records were made before the 1.4 pF column wire, the 20/0.5 pixel follo
 bias legs and the flushed reset, and were not run again with them, except the eclipse and power
 benches at the seven crossings before the flushed reset (see the datasheet). The model records and
 the datasheet's curves were made again at 15b0000, whose circuits and benches are those of ea5da25,
-and the soft-mode record at 4c2de3d, whose circuits are those of ea5da25.
+and the soft-mode record at 4c2de3d, whose circuits are those of ea5da25. The clamp reference's
+power-down came after them, and the benches behind them keep the reference on.
 
 | Record | Document | Made by |
 |---|---|---|
@@ -158,14 +158,16 @@ in `signoff/`, the pytest tests and the open items) is run by
 
     .ci/run
 
-It took 1939 s on 8 cores in the run above, with nothing else running, 139 s over the 30-minute
-aim, and it passes with an empty HOME. The column's configuration sets that time, with 1366 s of
-benches and 561 s of planted faults. The core's configuration runs beside it, and the tests follow.
+It took 4785 s on 8 cores in the run above, 2985 s over the 30-minute aim, and it passes with an
+empty HOME. Two runs of the lag bench shared the machine with it for about 6 minutes of its bench
+stage. The column's configuration sets that time, with 3263 s of benches and 1505 s of planted
+faults, where the run of ea5da25 took 1366 s and 561 s, also on 8 cores. The lag bench at tt, run
+side by side on ac55598 and on fe98a9c, took 328 s and 350 s, so the clamp reference's power-down
+adds about 7 % to that bench, and the cause of the rest of the rise was not found. The core's
+configuration runs beside the column's, and the tests follow.
 The faults' stage is set by narrow_pixel_select, which reruns inl at ff_hot, and the bench stage by
 inl and readout, which each run a second time at 1.62 V for the crossing rows. The soft-mode figures,
-which would have doubled the reset-dependent benches, are a make target outside CI. A last run of
-`.ci/run` on a clean clone of b2ec169, which differs from ea5da25 in comments, the planted flush
-fault's context lines and documents, took 1909 s and gave the same values.csv.
+which would have doubled the reset-dependent benches, are a make target outside CI.
 
 The core's GDS is written to `build/layout/readout_core.gds` by `make layout`, and its picture in
 `doc/` by `make layout-png`. No GDS or extraction is committed.
