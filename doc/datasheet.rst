@@ -235,13 +235,12 @@ Electrical characteristics
 
 Unless noted, figures are from the run of ``.ci/run`` on a clean clone of commit ea5da25, in flush
 mode. The wake and power-down figures are from ``signoff sim`` runs at fe98a9c, where the clamp
-reference powers down with the array. They are simulated with the readout core extracted from its layout (capacitance only) and the
-pixel, column load, test levels, clamp, clamp reference, bias switch and reset drain on the
-schematic with estimated wire loads,
-with the sequencer in the loop where the bench has it. ibias_n and ibias_p come from mirror legs of
-1 uA and 4 uA, and each output drives the next stage. The corners
-are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
-and C).
+reference powers down with the array. They are simulated with the readout core extracted from its
+layout (capacitance only) and the pixel, column load, test levels, clamp, clamp reference, bias
+switch and reset drain on the schematic with estimated wire loads, with the sequencer in the loop
+where the bench has it. ibias_n and ibias_p come from mirror legs of 1 uA and 4 uA, and each output
+drives the next stage. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C)
+and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 .. list-table::
    :header-rows: 1
@@ -551,9 +550,10 @@ reset after a full-scale frame. Each column then reads a dark pixel.
 
 These figures are from ``signoff sim`` runs of the eclipse bench at fe98a9c (schematic pixel, clamp
 and clamp reference, readout core extracted), with an edge's load on vclamp. The rows with a limit
-are judged as the project's own rows eclipse, after_saturated, clamp_share and clamp_wake. The kit photodiode model does not converge in
-forward bias, so the bench's light on the two bright pixels fades out over the last 100 mV above
-ground, where silicon would take it in the junction's forward conduction.
+are judged as the project's own rows eclipse, after_saturated, clamp_share and clamp_wake. The kit
+photodiode model does not converge in forward bias, so the bench's light on the two bright pixels
+fades out over the last 100 mV above ground, where silicon would take it in the junction's forward
+conduction.
 
 The eclipse and power benches were also run once at the seven crossings of ``make crossings``
 (``signoff sim crossings/zebcolumn.toml eclipse power`` at each, circuits of 456a7c6, outside CI), and
@@ -626,10 +626,10 @@ leakage and the bias legs.
 
 clamp_reference, one per array edge, draws 17 uA while pd is low and powers down with the array,
 after which it draws its 1 uA pin current and leakage alone. The power bench feeds it from a supply
-of its own and counts a 320th of that supply current, pin current included, in each column's
-figures. A column then draws 62.3 nA in power-down at ff_hot, 3.3 nA of it for the clamp reference,
-and the clamp reference adds 0.098 uW to the active power at tt. These figures are from
-``signoff sim`` runs of the power bench at fe98a9c.
+of its own and gives a 320th of that supply current, pin current included, as each column's share. A
+column then draws 62.3 nA in power-down at ff_hot, 3.3 nA of it for the clamp reference, and the
+clamp reference adds 0.098 uW to the active power at tt. These figures are from ``signoff sim`` runs
+of the power bench at fe98a9c.
 
 Flushed reset
 -------------
